@@ -1,0 +1,287 @@
+column read and write, nearest and farthest rows, four patterns
+
+.include ../cells/tile8.spice
+.include ../cells/periphery.spice
+.include ../cells/column.spice
+.include ../cells/row_drivers.spice
+.include lib/drive.spice
+.include lib/row_load.spice
+.include lib/column_state.spice
+.include timing.inc
+
+.param flip_ends = 1
+
+* supplies, column and wordlines apart from the bench buffers
+vcolumn vpwr 0 {vdd}
+vwordline vpwr_wl 0 {vdd}
+vbench vpwr_bench 0 {vdd}
+
+* operation schedule
+* write: D and WE at the start, row select 1 ns later for twrite, WE held 3 ns past the row select
+* read: PCHB released, row select trelease later, strobe at tstb after the row select
+.param tedge = 200p
+.param twrite_op = {1n + twrite + tgap}
+.param tselect = {tstb + tstrobe + 1n}
+.param tread_op = {trelease + tselect + 1n + tprecharge}
+.param t1 = 10n
+.param t2 = {t1 + twrite_op}
+.param t3 = {t2 + twrite_op}
+.param t4 = {t3 + tread_op}
+.param t5 = {t4 + twrite_op}
+.param t6 = {t5 + tread_op}
+.param t7 = {t6 + twrite_op}
+.param t8 = {t7 + tread_op}
+.param t9 = {t8 + twrite_op}
+.param t10 = {t9 + tread_op}
+.param tstop = {t10 + twrite_op}
+
+* written data: row 0 to its pattern value, row 63 to its own, then each end row flipped and restored
+.param value0 = {pattern_value(pattern, 0, 1)}
+.param value63 = {pattern_value(pattern, 1, 1)}
+
+vd d_in 0 pwl(0 0
++ {t1} {vdd * (1 - value0)} {t1 + tedge} {vdd * value0}
++ {t2} {vdd * value0} {t2 + tedge} {vdd * value63}
++ {t4} {vdd * value63} {t4 + tedge} {vdd * (1 - value0)}
++ {t6} {vdd * (1 - value0)} {t6 + tedge} {vdd * value0}
++ {t8} {vdd * value0} {t8 + tedge} {vdd * (1 - value63)}
++ {t10} {vdd * (1 - value63)} {t10 + tedge} {vdd * value63})
+
+.param twe = {1n + twrite + 3n}
+vwe we_in 0 pwl(0 0
++ {t1} 0 {t1 + tedge} {vdd} {t1 + twe} {vdd} {t1 + twe + tedge} 0
++ {t2} 0 {t2 + tedge} {vdd} {t2 + twe} {vdd} {t2 + twe + tedge} 0
++ {t4} 0 {t4 + tedge} {vdd} {t4 + twe} {vdd} {t4 + twe + tedge} 0
++ {t6} 0 {t6 + tedge} {vdd} {t6 + twe} {vdd} {t6 + twe + tedge} 0
++ {t8} 0 {t8 + tedge} {vdd} {t8 + twe} {vdd} {t8 + twe + tedge} 0
++ {t10} 0 {t10 + tedge} {vdd} {t10 + twe} {vdd} {t10 + twe + tedge} 0)
+
+.param tw0 = 1n
+.param tw1 = {1n + twrite}
+vwin0 win0_in 0 pwl(0 0
++ {t1 + tw0} 0 {t1 + tw0 + tedge} {vdd} {t1 + tw1} {vdd} {t1 + tw1 + tedge} 0
++ {t4 + tw0} 0 {t4 + tw0 + tedge} {vdd} {t4 + tw1} {vdd} {t4 + tw1 + tedge} 0
++ {t6 + tw0} 0 {t6 + tw0 + tedge} {vdd} {t6 + tw1} {vdd} {t6 + tw1 + tedge} 0)
+vwin63 win63_in 0 pwl(0 0
++ {t2 + tw0} 0 {t2 + tw0 + tedge} {vdd} {t2 + tw1} {vdd} {t2 + tw1 + tedge} 0
++ {t8 + tw0} 0 {t8 + tw0 + tedge} {vdd} {t8 + tw1} {vdd} {t8 + tw1 + tedge} 0
++ {t10 + tw0} 0 {t10 + tw0 + tedge} {vdd} {t10 + tw1} {vdd} {t10 + tw1 + tedge} 0)
+
+.param tr0 = {trelease}
+.param tr1 = {trelease + tselect}
+.param ts0 = {trelease + tstb}
+.param ts1 = {trelease + tstb + tstrobe}
+.param tp1 = {trelease + tselect + 1n}
+vpchb pchb_in 0 pwl(0 0
++ {t3} 0 {t3 + tedge} {vdd} {t3 + tp1} {vdd} {t3 + tp1 + tedge} 0
++ {t5} 0 {t5 + tedge} {vdd} {t5 + tp1} {vdd} {t5 + tp1 + tedge} 0
++ {t7} 0 {t7 + tedge} {vdd} {t7 + tp1} {vdd} {t7 + tp1 + tedge} 0
++ {t9} 0 {t9 + tedge} {vdd} {t9 + tp1} {vdd} {t9 + tp1 + tedge} 0)
+vrin0 rin0_in 0 pwl(0 0
++ {t3 + tr0} 0 {t3 + tr0 + tedge} {vdd} {t3 + tr1} {vdd} {t3 + tr1 + tedge} 0
++ {t5 + tr0} 0 {t5 + tr0 + tedge} {vdd} {t5 + tr1} {vdd} {t5 + tr1 + tedge} 0)
+vrin63 rin63_in 0 pwl(0 0
++ {t7 + tr0} 0 {t7 + tr0 + tedge} {vdd} {t7 + tr1} {vdd} {t7 + tr1 + tedge} 0
++ {t9 + tr0} 0 {t9 + tr0 + tedge} {vdd} {t9 + tr1} {vdd} {t9 + tr1 + tedge} 0)
+vstrobe strobe_in 0 pwl(0 0
++ {t3 + ts0} 0 {t3 + ts0 + tedge} {vdd} {t3 + ts1} {vdd} {t3 + ts1 + tedge} 0
++ {t5 + ts0} 0 {t5 + ts0 + tedge} {vdd} {t5 + ts1} {vdd} {t5 + ts1 + tedge} 0
++ {t7 + ts0} 0 {t7 + ts0 + tedge} {vdd} {t7 + ts1} {vdd} {t7 + ts1 + tedge} 0
++ {t9 + ts0} 0 {t9 + ts0 + tedge} {vdd} {t9 + ts1} {vdd} {t9 + ts1 + tedge} 0)
+
+* bench buffers
+xdrive_d d_in d vpwr_bench 0 drive
+xdrive_we we_in we vpwr_bench 0 drive
+xdrive_pchb pchb_in pchb vpwr_bench 0 drive
+xdrive_strobe strobe_in strobe vpwr_bench 0 drive
+xdrive_rin0 rin0_in rin0 vpwr_bench 0 drive
+xdrive_rin63 rin63_in rin63 vpwr_bench 0 drive
+xdrive_win0 win0_in win0 vpwr_bench 0 drive
+xdrive_win63 win63_in win63 vpwr_bench 0 drive
+
+* row drivers, idle row selects tied low
+xrows rin0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rin63 win0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 win63 rwl0 rwl1
++ rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwl16 rwl17 rwl18
++ rwl19 rwl20 rwl21 rwl22 rwl23 rwl24 rwl25 rwl26 rwl27 rwl28 rwl29 rwl30 rwl31 rwl32 rwl33
++ rwl34 rwl35 rwl36 rwl37 rwl38 rwl39 rwl40 rwl41 rwl42 rwl43 rwl44 rwl45 rwl46 rwl47 rwl48
++ rwl49 rwl50 rwl51 rwl52 rwl53 rwl54 rwl55 rwl56 rwl57 rwl58 rwl59 rwl60 rwl61 rwl62 rwl63 wwl0
++ wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wwl16 wwl17
++ wwl18 wwl19 wwl20 wwl21 wwl22 wwl23 wwl24 wwl25 wwl26 wwl27 wwl28 wwl29 wwl30 wwl31 wwl32
++ wwl33 wwl34 wwl35 wwl36 wwl37 wwl38 wwl39 wwl40 wwl41 wwl42 wwl43 wwl44 wwl45 wwl46 wwl47
++ wwl48 wwl49 wwl50 wwl51 wwl52 wwl53 wwl54 wwl55 wwl56 wwl57 wwl58 wwl59 wwl60 wwl61 wwl62
++ wwl63 vpwr_wl 0 row_drivers
+
+* the other 31 cells of the two active rows
+xload0 rwl0 wwl0 vpwr 0 row_load
+xload63 rwl63 wwl63 vpwr 0 row_load
+
+* column
+xcol rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ rwl16 rwl17 rwl18 rwl19 rwl20 rwl21 rwl22 rwl23 rwl24 rwl25 rwl26 rwl27 rwl28 rwl29 rwl30 rwl31
++ rwl32 rwl33 rwl34 rwl35 rwl36 rwl37 rwl38 rwl39 rwl40 rwl41 rwl42 rwl43 rwl44 rwl45 rwl46 rwl47
++ rwl48 rwl49 rwl50 rwl51 rwl52 rwl53 rwl54 rwl55 rwl56 rwl57 rwl58 rwl59 rwl60 rwl61 rwl62 rwl63
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ wwl16 wwl17 wwl18 wwl19 wwl20 wwl21 wwl22 wwl23 wwl24 wwl25 wwl26 wwl27 wwl28 wwl29 wwl30 wwl31
++ wwl32 wwl33 wwl34 wwl35 wwl36 wwl37 wwl38 wwl39 wwl40 wwl41 wwl42 wwl43 wwl44 wwl45 wwl46 wwl47
++ wwl48 wwl49 wwl50 wwl51 wwl52 wwl53 wwl54 wwl55 wwl56 wwl57 wwl58 wwl59 wwl60 wwl61 wwl62 wwl63
++ pchb we d strobe dout rbl vpwr 0 column
+
+* data output load: next stage and 20 fF of global data line
+xdout_load dout dout_next vpwr_bench 0 drive
+cdout dout 0 20f
+
+* trip-point probe, open during the transients
+vprobe probe 0 0
+rprobe probe rbl 1e12
+
+.tran 100p {tstop}
+.save v(rbl) v(dout) v(strobe) v(pchb) v(we) v(rin0) v(rin63) v(rwl0) v(rwl63) v(vpwr)
+.save v(xcol.xperiphery.rbx) i(vcolumn) i(vwordline)
+
+.control
+* vectors made before the first run live in the constant plot and outlast every later plot
+let vsup = 0
+let half = 0
+let trip = 0
+let errors = 0
+let one_min = 1e3
+let access = 0
+let zero_time = 0
+let energy = 0
+let rwl_delay = 0
+let last = -1
+
+let pattern = 0
+while pattern < 4
+  alterparam pattern = $&pattern
+  reset
+  run
+  let vsup = v(vpwr)[0]
+  let half = vsup / 2
+  let last = -1
+
+  * reads 1 and 2 on row 0, reads 3 and 4 on row 63; the second read of a row sees it flipped
+  let value0 = 1
+  if pattern < 2
+    let value0 = 0
+  end
+  let value63 = 1
+  if pattern = 1
+    let value63 = 0
+  end
+
+  let read = 1
+  while read < 5
+    if read < 3
+      let expect = value0
+      let count = read
+      meas tran t_select when v(rin0)=$&half rise=$&count
+      meas tran t_rwl when v(rwl0)=$&half rise=$&count
+    else
+      let expect = value63
+      let count = read - 2
+      meas tran t_select when v(rin63)=$&half rise=$&count
+      meas tran t_rwl when v(rwl63)=$&half rise=$&count
+    end
+    if count = 2
+      let expect = 1 - expect
+    end
+    meas tran t_release when v(pchb)=$&half rise=$&read
+    meas tran t_open when v(strobe)=$&half rise=$&read
+    meas tran t_latch when v(strobe)=$&half fall=$&read
+    let next_write = read + 2
+    meas tran t_next when v(we)=$&half rise=$&next_write
+    let t_sample = t_latch + 2n
+    meas tran dout_level find v(dout) at=$&t_sample
+    meas tran rbl_level find v(rbl) at=$&t_latch
+
+    let got = 0
+    if dout_level > half
+      let got = 1
+    end
+    if got = expect
+      if expect = 1
+        if rbl_level < one_min
+          let one_min = rbl_level
+        end
+      else
+        meas tran t_zero when v(xcol.xperiphery.rbx)=$&half rise=1 from=$&t_select
+        if t_zero - t_select > zero_time
+          let zero_time = t_zero - t_select
+        end
+      end
+      if got <> last & last >= 0
+        meas tran t_dout when v(dout)=$&half cross=1 from=$&t_open
+        if t_dout - t_rwl > access
+          let access = t_dout - t_rwl
+        end
+      end
+    else
+      let errors = errors + 1
+      echo "wrong read $&read of pattern $&pattern: dout $&dout_level, expected $&expect"
+    end
+    let last = got
+    if t_rwl - t_select > rwl_delay
+      let rwl_delay = t_rwl - t_select
+    end
+
+    meas tran charge_vdd integ i(vcolumn) from=$&t_release to=$&t_next
+    meas tran charge_wl integ i(vwordline) from=$&t_release to=$&t_next
+    let read_energy = -(charge_vdd + charge_wl) * vsup
+    if read_energy > energy
+      let energy = read_energy
+    end
+    let read = read + 1
+  end
+
+  * every stored value at the end of the pattern
+  let end_index = length(time) - 1
+  let row = 0
+  while row < 64
+    let tile = floor(row / 8)
+    let cell = row - 8 * tile
+    let expect = 0
+    if pattern = 0
+      let expect = row - 2 * floor(row / 2)
+    end
+    if pattern = 2
+      let expect = 1
+    end
+    if pattern = 3
+      if row = 0 | row = 63
+        let expect = 1
+      end
+    end
+    let stored = v(xcol.xtile{$&tile}.xcell{$&cell}.q)[$&end_index]
+    if (stored > half) <> expect
+      let errors = errors + 1
+      echo "row $&row of pattern $&pattern holds $&stored, expected $&expect"
+    end
+    let row = row + 1
+  end
+  let pattern = pattern + 1
+end
+
+* trip point of the same read buffer, RBL forced through the probe
+alter rprobe = 1
+dc vprobe 0 $&vsup 2m
+meas dc trip find v(rbl) when v(xcol.xperiphery.rbx)=$&half cross=1
+
+echo "bit_errors = $&errors"
+if errors = 0
+  let margin_one_v = one_min - trip
+  let access_ns = access * 1e9
+  let energy_pj = energy * 1e12
+  let t_zero_ns = zero_time * 1e9
+  let rwl_delay_ns = rwl_delay * 1e9
+  echo "margin_one_v = $&margin_one_v"
+  echo "access_ns = $&access_ns"
+  echo "energy_pj = $&energy_pj"
+  echo "trip_v = $&trip"
+  echo "t_zero_ns = $&t_zero_ns"
+  echo "rwl_delay_ns = $&rwl_delay_ns"
+end
+.endc
+.end
