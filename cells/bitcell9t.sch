@@ -6,18 +6,18 @@ S {}
 E {}
 T {6T core} -240 -220 0 0 0.3 0.3 {}
 T {read port} 560 -220 0 0 0.3 0.3 {}
-T {high-Vt pull-up, weak so the access device wins at fs_cold} 40 -140 0 0 0.15 0.15 {}
+T {regular Vt, 0.64 wide so QB completes after a write at sf_cold (hvt takes 80 to 230 ns)} 40 -140 0 0 0.15 0.15 {}
 T {pull-down above minimum area for hold SNM mismatch} 40 120 0 0 0.15 0.15 {}
-T {access, minimum width, writes against the hvt pull-up} -330 40 0 0 0.15 0.15 {}
-T {N1 wide for the '0' read current at ss_cold} 640 -140 0 0 0.15 0.15 {}
-T {N2 sets the '0' current, drawn equal to N3} 640 140 0 0 0.15 0.15 {}
+T {access 1.26 wide to beat the pull-up at fs_cold with mismatch} -330 40 0 0 0.15 0.15 {}
+T {N1 wide for the '0' current, L 0.35 gives the most current at ss_cold and fs_cold} 640 -140 0 0 0.15 0.15 {}
+T {N2 sets the '0' current with N1, drawn equal to N3} 640 140 0 0 0.15 0.15 {}
 T {N3 equal to N2 so that leakage does not depend on data} 840 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -100 0 0 {name=MPL
-W=0.42
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPL
+W=0.64
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNL
@@ -28,12 +28,12 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -100 0 0 {name=MPR
-W=0.42
+C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MPR
+W=0.64
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MNR
@@ -45,7 +45,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=MAL
-W=0.42
+W=1.26
 L=0.15
 nf=1
 mult=1
@@ -53,7 +53,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MAR
-W=0.42
+W=1.26
 L=0.15
 nf=1
 mult=1
@@ -62,7 +62,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -100 0 0 {name=MN1
 W=1.0
-L=0.15
+L=0.35
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -70,7 +70,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=MN2
 W=1.0
-L=0.15
+L=0.35
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -78,7 +78,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 100 0 0 {name=MN3
 W=1.0
-L=0.15
+L=0.35
 nf=1
 mult=1
 model=nfet_01v8_lvt
