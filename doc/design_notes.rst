@@ -22,3 +22,89 @@ Lost control vectors
    visible once the DC plot is current. Every vector that outlasts a run
    is now assigned before the first run, which places it in the
    constant plot.
+
+Bitcell
+-------
+
+Write at fs_cold
+   The first cell (0.42 um access devices against 0.42 um high-Vt
+   pull-ups) did not write row 63 at ``fs_cold``. With WBL held low for
+   11 ns, Q fell only to 0.74 V, because the access device and the
+   pull-up both carried about 0.48 uA. The access devices were widened
+   to 1.26 um. At 0.84 um, 2 of 40 mismatch samples still failed to
+   write at ``fs_cold``. At 1.26 um all 100 wrote, with a mean of 2.3 ns
+   and a worst of 5.9 ns from WWL to Q at 10 % (scratch bench, 2 kohm
+   and 100 fF on the bitline).
+
+Slow recovery with high-Vt pull-ups
+   After a write at ``sf_cold`` the node lifted by the access device
+   took 76 to 233 ns to come within 10 % of VDD with high-Vt pull-ups
+   0.42 to 0.84 um wide. A read in the next cycle would find N2 barely
+   on. The pull-ups are regular-Vt pfet_01v8 0.64/0.15, which recover in
+   3.45 ns after a 20 ns pulse (23 ns for the worst of 100 mismatch
+   samples). The cost is cell leakage of 2.1 nA a bit at ``ff_hot``,
+   1.0 V, against 93 pA with high-Vt pull-ups.
+
+Read-port length
+   The '0' current at ``ss_cold`` and ``fs_cold`` rises with length up
+   to about 0.35 um, because the pocket implants raise the threshold of
+   short devices. Measured on one cell with RBL and RWL at VDD:
+
+   ======== ================== ==================
+   L (um)   ss_cold (uA)       fs_cold (uA)
+   ======== ================== ==================
+   0.15     5.46               4.27
+   0.25     6.98               6.04
+   0.35     7.31               6.86
+   0.50     6.37               6.12
+   ======== ================== ==================
+
+   N1, N2 and N3 are 1.0/0.35 um.
+
+PDK model hazard
+   pfet_01v8_hvt at 0.42/0.5 um fails the model's parameter check at
+   ``ss``, which the sign-off command's start-up file hides, and returns
+   a current of no physical meaning. That size is not used.
+
+Drivers
+-------
+
+Slow falls at fs_cold
+   With nfet_01v8 pull-downs, WBL took about 10 ns to fall at
+   ``fs_cold``, the bench buffer's fall took 2.3 ns and the RWL fall
+   5.3 ns. The write driver, the wordline driver and the bench buffer
+   use nfet_01v8_lvt.
+
+Wordline driver leakage
+   The first wordline driver (pfet_01v8_lvt 6/0.35 output pull-up)
+   leaked 753 nA with its output low at ``ff_hot``, 1.0 V. At 12/0.5 it
+   leaks 62 nA and still rises in 3.1 ns at ``sf_cold``. The 128
+   drivers of a column draw 7.9 uA from VDDWL at ``ff_hot``, 1.0 V,
+   which is 3.9 nA a bit over a 2048-bit macro. VDDWL is outside the
+   column's standby row, so this figure is recorded here only.
+
+Periphery
+---------
+
+Latch lost the '0'
+   The first latch, with nfet_01v8 devices and a minimum-length keeper,
+   lost the '0' in 48 of 100 mismatch samples at ``ss_cold``. Its
+   storage node stayed at 0.3 V while RBX was at 0.81 V. The 0.5/0.15
+   nfet_01v8 of the strobe inverter pulled STROBEB down in about 4 ns,
+   so the keeper's transmission gate stayed on and overpowered the
+   input gate. The strobe inverter, the input gate and the output
+   inverter use nfet_01v8_lvt, and the keeper inverter is 1.0 um long.
+   All 100 samples then read correctly, and the latch opens within
+   3.6 ns at ``ss_cold`` and ``fs_cold``.
+
+Slow mismatch run
+   The first ``cell_margin_mc`` took 10 to 16 s of CPU a run, mostly in
+   two extra transients, whose ``reset`` re-parses the deck, and a DC
+   sweep in 2 mV steps. The bench runs one transient a background and
+   sweeps the trip point in VDD/100 steps from 0.25 VDD, which moves the
+   interpolated trip point by less than 1 mV. A run takes 3.6 s.
+
+Testbench hazard
+   ``dc vprobe 0 $&v(vdd)[0] 2m`` made ngspice print "dc: too many
+   args." and skip the sweep without an error line. The benches pass
+   sweep limits through plain vectors assigned beforehand.

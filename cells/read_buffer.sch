@@ -1,0 +1,37 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lvt pull-up against a long pull-down puts the trip point near 0.55 V} 40 -140 0 0 0.15 0.15 {}
+T {gate areas of 0.35 and 0.5 um2 keep the trip sigma under 10 mV} 40 -120 0 0 0.15 0.15 {}
+T {long pull-down, weak on purpose to raise the trip point} 40 120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MPB
+W=1.0
+L=0.35
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNB
+W=1.0
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 20 -70 0 1 {name=l2 lab=RBX}
+C {lab_pin.sym} -20 -100 0 0 {name=l3 lab=RBL}
+C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=VDD}
+C {lab_pin.sym} 20 70 0 1 {name=l5 lab=RBX}
+C {lab_pin.sym} -20 100 0 0 {name=l6 lab=RBL}
+C {lab_pin.sym} 20 130 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 20 100 0 1 {name=l8 lab=VSS}
+C {ipin.sym} -200 -200 0 0 {name=p1 lab=RBL}
+C {opin.sym} -200 -170 0 0 {name=p2 lab=RBX}
+C {iopin.sym} -200 -140 0 0 {name=p3 lab=VDD}
+C {iopin.sym} -200 -110 0 0 {name=p4 lab=VSS}
