@@ -17,33 +17,37 @@ vwordline vpwr_wl 0 {vdd}
 vbench vpwr_bench 0 {vdd}
 
 * operation schedule
-* write: D and WE at the start, row select 1 ns later for twrite, WE held 3 ns past the row select
-* read: PCHB released, row select trelease later, strobe at tstb after the row select
+* write: D and WE at the start, row select 1 ns later for twrite, WE held 3 ns past the row select,
+* and the next row select tgap after this one falls
+* read: PCHB released, row select trelease later, strobe tstb after the row select
+* the two reads of ops 3 and 4 follow each other, so the second one starts after tprecharge alone
 .param tedge = 200p
-.param twrite_op = {1n + twrite + tgap}
+.param twrite_op = {1n + twrite + tgap - trelease}
 .param tselect = {tstb + tstrobe + 1n}
 .param tread_op = {trelease + tselect + 1n + tprecharge}
+.csparam read_window = {tread_op}
 .param t1 = 10n
 .param t2 = {t1 + twrite_op}
 .param t3 = {t2 + twrite_op}
 .param t4 = {t3 + tread_op}
-.param t5 = {t4 + twrite_op}
-.param t6 = {t5 + tread_op}
-.param t7 = {t6 + twrite_op}
-.param t8 = {t7 + tread_op}
+.param t5 = {t4 + tread_op}
+.param t6 = {t5 + twrite_op}
+.param t7 = {t6 + tread_op}
+.param t8 = {t7 + twrite_op}
 .param t9 = {t8 + twrite_op}
 .param t10 = {t9 + tread_op}
 .param tstop = {t10 + twrite_op}
 
-* written data: row 0 to its pattern value, row 63 to its own, then each end row flipped and restored
+* ops: 1 write row 0, 2 write row 63, 3 read row 0, 4 read row 63,
+* 5 flip row 0, 6 read row 0, 7 restore row 0, 8 flip row 63, 9 read row 63, 10 restore row 63
 .param value0 = {pattern_value(pattern, 0, 1)}
 .param value63 = {pattern_value(pattern, 1, 1)}
 
 vd d_in 0 pwl(0 0
 + {t1} {vdd * (1 - value0)} {t1 + tedge} {vdd * value0}
 + {t2} {vdd * value0} {t2 + tedge} {vdd * value63}
-+ {t4} {vdd * value63} {t4 + tedge} {vdd * (1 - value0)}
-+ {t6} {vdd * (1 - value0)} {t6 + tedge} {vdd * value0}
++ {t5} {vdd * value63} {t5 + tedge} {vdd * (1 - value0)}
++ {t7} {vdd * (1 - value0)} {t7 + tedge} {vdd * value0}
 + {t8} {vdd * value0} {t8 + tedge} {vdd * (1 - value63)}
 + {t10} {vdd * (1 - value63)} {t10 + tedge} {vdd * value63})
 
@@ -51,8 +55,8 @@ vd d_in 0 pwl(0 0
 vwe we_in 0 pwl(0 0
 + {t1} 0 {t1 + tedge} {vdd} {t1 + twe} {vdd} {t1 + twe + tedge} 0
 + {t2} 0 {t2 + tedge} {vdd} {t2 + twe} {vdd} {t2 + twe + tedge} 0
-+ {t4} 0 {t4 + tedge} {vdd} {t4 + twe} {vdd} {t4 + twe + tedge} 0
-+ {t6} 0 {t6 + tedge} {vdd} {t6 + twe} {vdd} {t6 + twe + tedge} 0
++ {t5} 0 {t5 + tedge} {vdd} {t5 + twe} {vdd} {t5 + twe + tedge} 0
++ {t7} 0 {t7 + tedge} {vdd} {t7 + twe} {vdd} {t7 + twe + tedge} 0
 + {t8} 0 {t8 + tedge} {vdd} {t8 + twe} {vdd} {t8 + twe + tedge} 0
 + {t10} 0 {t10 + tedge} {vdd} {t10 + twe} {vdd} {t10 + twe + tedge} 0)
 
@@ -60,8 +64,8 @@ vwe we_in 0 pwl(0 0
 .param tw1 = {1n + twrite}
 vwin0 win0_in 0 pwl(0 0
 + {t1 + tw0} 0 {t1 + tw0 + tedge} {vdd} {t1 + tw1} {vdd} {t1 + tw1 + tedge} 0
-+ {t4 + tw0} 0 {t4 + tw0 + tedge} {vdd} {t4 + tw1} {vdd} {t4 + tw1 + tedge} 0
-+ {t6 + tw0} 0 {t6 + tw0 + tedge} {vdd} {t6 + tw1} {vdd} {t6 + tw1 + tedge} 0)
++ {t5 + tw0} 0 {t5 + tw0 + tedge} {vdd} {t5 + tw1} {vdd} {t5 + tw1 + tedge} 0
++ {t7 + tw0} 0 {t7 + tw0 + tedge} {vdd} {t7 + tw1} {vdd} {t7 + tw1 + tedge} 0)
 vwin63 win63_in 0 pwl(0 0
 + {t2 + tw0} 0 {t2 + tw0 + tedge} {vdd} {t2 + tw1} {vdd} {t2 + tw1 + tedge} 0
 + {t8 + tw0} 0 {t8 + tw0 + tedge} {vdd} {t8 + tw1} {vdd} {t8 + tw1 + tedge} 0
@@ -74,19 +78,19 @@ vwin63 win63_in 0 pwl(0 0
 .param tp1 = {trelease + tselect + 1n}
 vpchb pchb_in 0 pwl(0 0
 + {t3} 0 {t3 + tedge} {vdd} {t3 + tp1} {vdd} {t3 + tp1 + tedge} 0
-+ {t5} 0 {t5 + tedge} {vdd} {t5 + tp1} {vdd} {t5 + tp1 + tedge} 0
-+ {t7} 0 {t7 + tedge} {vdd} {t7 + tp1} {vdd} {t7 + tp1 + tedge} 0
++ {t4} 0 {t4 + tedge} {vdd} {t4 + tp1} {vdd} {t4 + tp1 + tedge} 0
++ {t6} 0 {t6 + tedge} {vdd} {t6 + tp1} {vdd} {t6 + tp1 + tedge} 0
 + {t9} 0 {t9 + tedge} {vdd} {t9 + tp1} {vdd} {t9 + tp1 + tedge} 0)
 vrin0 rin0_in 0 pwl(0 0
 + {t3 + tr0} 0 {t3 + tr0 + tedge} {vdd} {t3 + tr1} {vdd} {t3 + tr1 + tedge} 0
-+ {t5 + tr0} 0 {t5 + tr0 + tedge} {vdd} {t5 + tr1} {vdd} {t5 + tr1 + tedge} 0)
++ {t6 + tr0} 0 {t6 + tr0 + tedge} {vdd} {t6 + tr1} {vdd} {t6 + tr1 + tedge} 0)
 vrin63 rin63_in 0 pwl(0 0
-+ {t7 + tr0} 0 {t7 + tr0 + tedge} {vdd} {t7 + tr1} {vdd} {t7 + tr1 + tedge} 0
++ {t4 + tr0} 0 {t4 + tr0 + tedge} {vdd} {t4 + tr1} {vdd} {t4 + tr1 + tedge} 0
 + {t9 + tr0} 0 {t9 + tr0 + tedge} {vdd} {t9 + tr1} {vdd} {t9 + tr1 + tedge} 0)
 vstrobe strobe_in 0 pwl(0 0
 + {t3 + ts0} 0 {t3 + ts0 + tedge} {vdd} {t3 + ts1} {vdd} {t3 + ts1 + tedge} 0
-+ {t5 + ts0} 0 {t5 + ts0 + tedge} {vdd} {t5 + ts1} {vdd} {t5 + ts1 + tedge} 0
-+ {t7 + ts0} 0 {t7 + ts0 + tedge} {vdd} {t7 + ts1} {vdd} {t7 + ts1 + tedge} 0
++ {t4 + ts0} 0 {t4 + ts0 + tedge} {vdd} {t4 + ts1} {vdd} {t4 + ts1 + tedge} 0
++ {t6 + ts0} 0 {t6 + ts0 + tedge} {vdd} {t6 + ts1} {vdd} {t6 + ts1 + tedge} 0
 + {t9 + ts0} 0 {t9 + ts0 + tedge} {vdd} {t9 + ts1} {vdd} {t9 + ts1 + tedge} 0)
 
 * bench buffers
@@ -145,6 +149,8 @@ rprobe probe rbl 1e12
 let vsup = 0
 let half = 0
 let trip = 0
+let sweep_start = 0
+let sweep_step = 0
 let errors = 0
 let one_min = 1e3
 let access = 0
@@ -162,7 +168,6 @@ while pattern < 4
   let half = vsup / 2
   let last = -1
 
-  * reads 1 and 2 on row 0, reads 3 and 4 on row 63; the second read of a row sees it flipped
   let value0 = 1
   if pattern < 2
     let value0 = 0
@@ -174,14 +179,17 @@ while pattern < 4
 
   let read = 1
   while read < 5
-    if read < 3
+    * reads 1 and 3 on row 0, 2 and 4 on row 63; the second read of a row sees it flipped
+    let count = 1
+    if read > 2
+      let count = 2
+    end
+    if read = 1 | read = 3
       let expect = value0
-      let count = read
       meas tran t_select when v(rin0)=$&half rise=$&count
       meas tran t_rwl when v(rwl0)=$&half rise=$&count
     else
       let expect = value63
-      let count = read - 2
       meas tran t_select when v(rin63)=$&half rise=$&count
       meas tran t_rwl when v(rwl63)=$&half rise=$&count
     end
@@ -191,8 +199,7 @@ while pattern < 4
     meas tran t_release when v(pchb)=$&half rise=$&read
     meas tran t_open when v(strobe)=$&half rise=$&read
     meas tran t_latch when v(strobe)=$&half fall=$&read
-    let next_write = read + 2
-    meas tran t_next when v(we)=$&half rise=$&next_write
+    let t_next = t_release + read_window
     let t_sample = t_latch + 2n
     meas tran dout_level find v(dout) at=$&t_sample
     meas tran rbl_level find v(rbl) at=$&t_latch
@@ -265,8 +272,11 @@ while pattern < 4
 end
 
 * trip point of the same read buffer, RBL forced through the probe
+* steps of VDD/100 from a quarter of VDD move the interpolated trip point by less than 1 mV
 alter rprobe = 1
-dc vprobe 0 $&vsup 2m
+let sweep_start = 0.25 * vsup
+let sweep_step = vsup / 100
+dc vprobe $&sweep_start $&vsup $&sweep_step
 meas dc trip find v(rbl) when v(xcol.xperiphery.rbx)=$&half cross=1
 
 echo "bit_errors = $&errors"

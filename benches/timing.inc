@@ -1,17 +1,20 @@
 * read and write timing of the column, a function of the supply alone
-* values between table points are interpolated linearly in vdd
+* each entry is given at 0.7 V, 0.8 V and 1.0 V and interpolated linearly in vdd between them
+.func supply_table(at_0v7, at_0v8, at_1v0) {vdd < 0.8 ? at_0v7 + (vdd - 0.7) / 0.1 * (at_0v8 - at_0v7) : at_0v8 + (vdd - 0.8) / 0.2 * (at_1v0 - at_0v8)}
 
-* strobe delay from the row select, at 0.7 V, 0.8 V and 1.0 V
-.param tstb_0v7 = 60n
-.param tstb_0v8 = 25n
-.param tstb_1v0 = 10n
-.param tstb = {vdd < 0.8 ? tstb_0v7 + (vdd - 0.7) / 0.1 * (tstb_0v8 - tstb_0v7) : tstb_0v8 + (vdd - 0.8) / 0.2 * (tstb_1v0 - tstb_0v8)}
+* strobe delay from the row select
+* set by a four-sigma weak cell reading '0' at ss_cold, taken as twice the nominal discharge time
+.param tstb = {supply_table(60n, 25n, 10n)}
 
-* strobe pulse, precharge release ahead of the row select, precharge phase
+* strobe pulse and precharge release ahead of the row select
 .param tstrobe = 5n
 .param trelease = 2n
-.param tprecharge = 20n
+
+* precharge phase, from a fully discharged RBL at sf_cold
+.param tprecharge = {supply_table(40n, 20n, 10n)}
 
 * write wordline pulse and the gap from its fall to the next row select
-.param twrite = 20n
-.param tgap = 10n
+* at sf_cold the node written high reaches only VDD - Vt through the access device and the slow pull-up finishes it,
+* so twrite + tgap must cover that recovery or the next '0' read sees N2 only partly on
+.param twrite = {supply_table(60n, 25n, 10n)}
+.param tgap = {supply_table(40n, 30n, 10n)}
