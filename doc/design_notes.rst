@@ -108,3 +108,46 @@ Testbench hazard
    ``dc vprobe 0 $&v(vdd)[0] 2m`` made ngspice print "dc: too many
    args." and skip the sweep without an error line. The benches pass
    sweep limits through plain vectors assigned beforehand.
+
+Timing
+------
+
+Writes at 0.7 V
+   With a 20 ns write pulse and a 10 ns write-to-read gap at every
+   supply, ``column_rw`` at 0.7 V had 12, 16 and 3 bit errors at
+   ``ss_cold``, ``fs_cold`` and ``sf_cold``, several of them stored
+   values. At ``sf_cold`` row 63 ended at 0.316 V, still recovering from
+   its write. The timing table now gives the write pulse, the gap and
+   the precharge time a value for each supply (60, 40 and 40 ns at
+   0.7 V), and every write error is gone.
+
+Write-to-read gap at 0.8 V
+   At ``sf_cold`` a node written high reaches 95 % of VDD about 55 ns
+   after WWL rises, nearly whatever the pulse width, because the
+   access device lifts it only to VDD - Vt and the pull-up completes
+   it. Mismatch samples scaled to about four sigma (PDK mismatch factor
+   1.6, 40 seeds, scratch testbench) recovered within 30.6 ns after a
+   25 ns pulse. The gap from the write select's fall to the next row
+   select is 30 ns at 0.8 V, and ``column_rw`` and ``cell_margin_mc``
+   both schedule it exactly so.
+
+Precharge after a '0'
+   In the first schedule of ``column_rw`` a write always came between
+   two reads, so a read never started after the precharge time alone.
+   The two end rows are now read back to back after their first
+   writes, which in the checkerboard pattern places a '1' read exactly
+   ``tprecharge`` after a '0' read.
+
+Latch at 0.7 V
+   At 0.7 V, ``ss_cold`` and ``fs_cold``, 8 reads in each run are wrong
+   although RBX has switched before the strobe. DOUT does not change,
+   because the 5 ns strobe shrinks to 3.35 ns at its 50 % points through
+   the bench buffer and the latch needs about 10 ns there. The 0.7 V
+   row is a stretch row at ``tt``, where every read is correct, so this
+   is recorded and not fixed. A longer strobe at 0.7 V, or a stronger
+   input gate, would be the fix.
+
+Scratch simulations
+   Scratch decks run without the sign-off command's ngspice start-up
+   file gave figures that differed from its runs of the same sample.
+   Scratch decks use a copy of that start-up file (``SPICE_USERINIT_DIR``).
