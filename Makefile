@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/spice/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim test unit signoff clean
+.PHONY: all netlists sim test unit signoff crossings clean
 
 all: netlists
 
@@ -28,6 +28,15 @@ signoff: netlists
 test: unit signoff
 	@echo "open rows in signoff/pending:"
 	@cat signoff/pending
+
+# outside CI: the whole column and the hold SNM at the crossings of the specification's ranges
+CROSSINGS := ss_hot ff_cold fs_hot sf_hot
+crossings: netlists
+	@failed=""; for corner in $(CROSSINGS); do \
+	    signoff sim sweeps/crossings.toml column_rw --corner $$corner --out build/crossings/column_rw_$$corner || failed="$$failed column_rw/$$corner"; \
+	    signoff sim sweeps/crossings.toml snm_hold --corner $$corner --samples 0 --out build/crossings/snm_hold_$$corner || failed="$$failed snm_hold/$$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings with a failed run:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build

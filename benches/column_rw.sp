@@ -157,7 +157,6 @@ let access = 0
 let zero_time = 0
 let energy = 0
 let rwl_delay = 0
-let last = -1
 
 let pattern = 0
 while pattern < 4
@@ -166,7 +165,6 @@ while pattern < 4
   run
   let vsup = v(vpwr)[0]
   let half = vsup / 2
-  let last = -1
 
   let value0 = 1
   if pattern < 2
@@ -219,7 +217,8 @@ while pattern < 4
           let zero_time = t_zero - t_select
         end
       end
-      if got <> last & last >= 0
+      meas tran dout_before find v(dout) at=$&t_open
+      if (dout_before > half) <> got
         meas tran t_dout when v(dout)=$&half cross=1 from=$&t_open
         if t_dout - t_rwl > access
           let access = t_dout - t_rwl
@@ -229,7 +228,6 @@ while pattern < 4
       let errors = errors + 1
       echo "wrong read $&read of pattern $&pattern: dout $&dout_level, expected $&expect"
     end
-    let last = got
     if t_rwl - t_select > rwl_delay
       let rwl_delay = t_rwl - t_select
     end

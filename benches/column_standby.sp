@@ -76,8 +76,16 @@ while pattern < 3
   let end_index = length(time) - 1
   let t_end = time[$&end_index]
   let t_start = t_end - 50n
+  let t_early = t_end - 100n
   meas tran current avg i(vcolumn) from=$&t_start to=$&t_end
+  meas tran current_early avg i(vcolumn) from=$&t_early to=$&t_start
   let per_bit = -current / 64
+
+  * the current must have stopped moving before it counts as leakage
+  if abs(current_early - current) > 0.05 * abs(current)
+    let unsettled = unsettled + 1
+    echo "pattern $&pattern: current still moving, $&current_early A then $&current A"
+  end
 
   * a latch or bitline left off its rail would draw more than a settled column
   let vsup = v(vpwr)[0]

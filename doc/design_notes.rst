@@ -151,3 +151,38 @@ Scratch simulations
    Scratch decks run without the sign-off command's ngspice start-up
    file gave figures that differed from its runs of the same sample.
    Scratch decks use a copy of that start-up file (``SPICE_USERINIT_DIR``).
+
+Crossings
+---------
+
+``make crossings`` runs ``column_rw`` and ``snm_hold`` (nominal devices)
+at the crossings that the sign-off corners leave out, all at 0 C or
+70 C against the opposite process skew, from the configuration
+sweeps/crossings.toml. No PDK resistor or capacitor is used in the
+column, so the crossing of passives against transistors has nothing to
+act on. The run gave:
+
+========= ========== ============ ============ ========== ============
+Crossing  bit errors '1' margin   Read energy  SNM        0.7 V errors
+          0.8 to 1 V at 0.8 V     at 0.8 V     at 0.8 V
+========= ========== ============ ============ ========== ============
+ss, 70 C  0          262 mV       0.194 pJ     310 mV     4
+ff, 0 C   0          223 mV       0.182 pJ     316 mV     0
+fs, 70 C  0          128 mV       1.28 pJ      232 mV     4
+sf, 70 C  0          323 mV       0.179 pJ     324 mV     0
+========= ========== ============ ============ ========== ============
+
+Every block works at 0.8, 0.9 and 1.0 V at every crossing. The '1'
+margin is lowest at fs, 70 C, because the trip point is highest there
+(0.677 V). The 0.7 V failures are the latch's, as at ``ss_cold`` and
+``fs_cold``.
+
+Wordline driver leakage at fs, 70 C
+   The read energy at fs, 70 C, 0.8 V is 1.28 pJ, of which 1.13 pJ is
+   charge from VDDWL over the 54 ns read window. That is 26 uA, about
+   200 nA for each of the 128 wordline drivers, through the
+   low-threshold output pull-up that the rise at ``sf_cold`` needs. The
+   energy row binds ``tt`` only, so no row fails, and the case is
+   listed in signoff/pending. A longer pull-up (16/0.7 um leaks about
+   a third as much and rises in 4.6 ns at ``sf_cold``) is the likely
+   fix.
