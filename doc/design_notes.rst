@@ -2,7 +2,9 @@ Design notes
 ============
 
 Failures met while the column was built, each with its cause and fix,
-and the recorded attempts at limits that are still missed.
+and the recorded attempts at limits that are still missed. A figure from
+a committed testbench names its command and corner. A figure from a
+scratch testbench, run while a block was designed and not kept, says so.
 
 Testbench
 ---------
@@ -33,8 +35,8 @@ Write at fs_cold
    pull-up both carried about 0.48 uA. The access devices were widened
    to 1.26 um. At 0.84 um, 2 of 40 mismatch samples still failed to
    write at ``fs_cold``. At 1.26 um all 100 wrote, with a mean of 2.3 ns
-   and a worst of 5.9 ns from WWL to Q at 10 % (scratch bench, 2 kohm
-   and 100 fF on the bitline).
+   and a worst of 5.9 ns from WWL to Q at 10 % (scratch testbench with
+   2 kohm and 100 fF on the bitline, like every figure of this note).
 
 Slow recovery with high-Vt pull-ups
    After a write at ``sf_cold`` the node lifted by the access device
@@ -43,12 +45,13 @@ Slow recovery with high-Vt pull-ups
    on. The pull-ups are regular-Vt pfet_01v8 0.64/0.15, which recover in
    3.45 ns after a 20 ns pulse (23 ns for the worst of 100 mismatch
    samples). The cost is cell leakage of 2.1 nA a bit at ``ff_hot``,
-   1.0 V, against 93 pA with high-Vt pull-ups.
+   1.0 V, against 93 pA with high-Vt pull-ups (scratch testbenches).
 
 Read-port length
    The '0' current at ``ss_cold`` and ``fs_cold`` rises with length up
    to about 0.35 um, because the pocket implants raise the threshold of
-   short devices. Measured on one cell with RBL and RWL at VDD:
+   short devices. Measured on one cell with RBL and RWL at VDD, in a
+   scratch testbench:
 
    ======== ================== ==================
    L (um)   ss_cold (uA)       fs_cold (uA)
@@ -72,13 +75,14 @@ Drivers
 Slow falls at fs_cold
    With nfet_01v8 pull-downs, WBL took about 10 ns to fall at
    ``fs_cold``, the bench buffer's fall took 2.3 ns and the RWL fall
-   5.3 ns. The write driver, the wordline driver and the bench buffer
-   use nfet_01v8_lvt.
+   5.3 ns (scratch testbenches). The write driver, the wordline driver
+   and the bench buffer use nfet_01v8_lvt.
 
 Wordline driver leakage
    The first wordline driver (pfet_01v8_lvt 6/0.35 output pull-up)
    leaked 753 nA with its output low at ``ff_hot``, 1.0 V. At 12/0.5 it
-   leaks 62 nA and still rises in 3.1 ns at ``sf_cold``. The 128
+   leaks 62 nA and still rises in 3.1 ns at ``sf_cold`` (scratch
+   testbench with 32 cells and their wire on the line). The 128
    drivers of a column draw 7.9 uA from VDDWL at ``ff_hot``, 1.0 V,
    which is 3.9 nA a bit over a 2048-bit macro. VDDWL is outside the
    column's standby row, so this figure is recorded here only.
@@ -88,7 +92,9 @@ Periphery
 
 Latch lost the '0'
    The first latch, with nfet_01v8 devices and a minimum-length keeper,
-   lost the '0' in 48 of 100 mismatch samples at ``ss_cold``. Its
+   lost the '0' in 48 of 100 mismatch samples at ``ss_cold``
+   (``signoff sim signoff/rocky.toml cell_margin_mc --corner ss_cold
+   --samples 100``). Its
    storage node stayed at 0.3 V while RBX was at 0.81 V. The 0.5/0.15
    nfet_01v8 of the strobe inverter pulled STROBEB down in about 4 ns,
    so the keeper's transmission gate stayed on and overpowered the
@@ -100,7 +106,8 @@ Latch lost the '0'
 Slow mismatch run
    The first ``cell_margin_mc`` took 10 to 16 s of CPU a run, mostly in
    two extra transients, whose ``reset`` re-parses the deck, and a DC
-   sweep in 2 mV steps. The bench runs one transient a background and
+   sweep in 2 mV steps (``/usr/bin/time ngspice -b run.sp`` on the deck
+   of ``signoff sim`` at ``tt``). The bench runs one transient a background and
    sweeps the trip point in VDD/100 steps from 0.25 VDD, which moves the
    interpolated trip point by less than 1 mV. A run takes 3.6 s.
 
@@ -116,13 +123,13 @@ Writes at 0.7 V
    With a 20 ns write pulse and a 10 ns write-to-read gap at every
    supply, ``column_rw`` at 0.7 V had 12, 16 and 3 bit errors at
    ``ss_cold``, ``fs_cold`` and ``sf_cold``, several of them stored
-   values. At ``sf_cold`` row 63 ended at 0.316 V, still recovering from
+   values (``signoff sim signoff/rocky.toml column_rw --corner C``). At ``sf_cold`` row 63 ended at 0.316 V, still recovering from
    its write. The timing table now gives the write pulse, the gap and
    the precharge time a value for each supply (60, 40 and 40 ns at
    0.7 V), and every write error is gone.
 
 Write-to-read gap at 0.8 V
-   At ``sf_cold`` a node written high reaches 95 % of VDD about 55 ns
+   In a scratch testbench at ``sf_cold``, a node written high reaches 95 % of VDD about 55 ns
    after WWL rises, nearly whatever the pulse width, because the
    access device lifts it only to VDD - Vt and the pull-up completes
    it. Mismatch samples scaled to about four sigma (PDK mismatch factor
@@ -140,7 +147,9 @@ Precharge after a '0'
 
 Latch at 0.7 V
    At 0.7 V, ``ss_cold`` and ``fs_cold``, 8 reads in each run are wrong
-   although RBX has switched before the strobe. DOUT does not change,
+   although RBX has switched before the strobe (``signoff sim
+   signoff/rocky.toml column_rw --corner C``, and a scratch rerun for
+   the strobe width). DOUT does not change,
    because the 5 ns strobe shrinks to 3.35 ns at its 50 % points through
    the bench buffer and the latch needs about 10 ns there. The 0.7 V
    row is a stretch row at ``tt``, where every read is correct, so this
@@ -186,3 +195,17 @@ Wordline driver leakage at fs, 70 C
    listed in signoff/pending. A longer pull-up (16/0.7 um leaks about
    a third as much and rises in 4.6 ns at ``sf_cold``) is the likely
    fix.
+
+Standby current of the periphery
+   ``signoff sim signoff/rocky.toml column_standby --corner ff_hot``
+   (1.0 V) gives 11.7 nA a bit with DOUT
+   low and 4.7 nA a bit with DOUT high. The 64 cells draw about 134 nA,
+   so the periphery takes about 616 nA with DOUT low, against 0.3 uA in
+   the plan's budget. The drain currents at the end of the all-0 run
+   (the same deck, with the devices' drain currents printed) show where
+   it goes: 324 nA in the latch's output pull-up
+   (pfet_01v8_lvt 2.0/0.35, off with DOUT low), 160 nA in the read
+   buffer's pull-up (1.0/0.35, off with RBL high) and 130 nA in the
+   PMOS of the latch's input gate. The limit of result 6 is met with
+   8.3 nA a bit to spare. Longer low-threshold PMOS, or regular-Vt PMOS
+   where speed allows, would bring the periphery inside the budget.

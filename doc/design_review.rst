@@ -130,27 +130,33 @@ below.
      - Pull-downs stay above minimum area.
      - rows ``snm_hold``
    * - S1
-     - No bench read a '0' with mismatch. A four-sigma weak cell at half
-       the current crosses after the latch has closed at ss, 0 C.
+     - No bench read a '0' with mismatch. With the plan's figures (90 fF,
+       2.5 uA, a 5 ns wordline and a 20 ns strobe) a four-sigma cell at
+       half the current crosses after the latch has closed at ss, 0 C.
      - serious
-     - ``cell_margin_mc`` also reads a '0' through buffer and latch and
-       prints the time left before the latch closes. Its mean less four
-       sigma at ``ss_cold`` and ``fs_cold`` is bound by project rows,
-       and the strobe delay is set from it.
-     - project rows ``zero_slack_*``
+     - ``cell_margin_mc`` also reads a '0' through the read buffer and the
+       latch and prints the time left from the buffer switching to the
+       latch instant. Project rows bind its mean less four sigma at
+       ``ss_cold`` and ``fs_cold``. The wide read port carries 7.2 uA at
+       ``ss_cold``, and 17.1 ns is left there at four sigma.
+     - project rows ``zero_slack_ss_cold_*`` and ``zero_slack_fs_cold_*``
+       with their goals
    * - S2
-     - The 1.0 V strobe delay was never tested at a slow corner.
+     - The 1.0 V strobe delay was never tested at a slow corner, so a
+       delay fitted to ff and tt could close the latch before a '0' at
+       ss, 0 C, 1.0 V had crossed.
      - serious
      - Project rows hold ``column_rw.bit_errors`` at 1.0 V and at 0.9 V
-       on every corner. The 1.0 V delay is chosen from the slowest
-       corner, and delays between table points are interpolated
-       linearly in VDD.
+       on every corner. The 1.0 V delay is chosen from ``ss_cold``, the
+       slowest corner at 1.0 V, and times between table points are
+       interpolated linearly in VDD.
      - project rows ``function_1v0`` and ``function_0v9``
    * - S3
-     - No write pulse or write-to-read gap was set, so a slow cell
-       recovery after a write could be hidden by a long bench.
+     - No write pulse or write-to-read gap was set, so a long bench could
+       hide the slow completion of a node written high at ``sf_cold``.
      - serious
-     - The minimum write pulse, write-to-read gap and precharge time are
-       specified for each supply, and ``column_rw`` runs at exactly
-       those values.
-     - row ``function`` at every corner
+     - The write pulse, the write-to-read gap and the precharge time are
+       given for each supply in the timing table, and ``column_rw`` runs
+       every corner at exactly those values, with two reads back to back
+       so that a read follows the precharge time alone.
+     - rows ``function``, ``function_1v0`` and ``function_0v9``
