@@ -140,7 +140,8 @@ cdout dout 0 20f
 vprobe probe 0 0
 rprobe probe rbl 1e12
 
-.tran 100p {tstop}
+* 500 ps output steps: against 100 ps the figures moved by under 0.5 mV and 15 ps at tt, at 2.4 times the speed
+.tran 500p {tstop}
 .save v(rbl) v(dout) v(strobe) v(pchb) v(we) v(rin0) v(rin63) v(rwl0) v(rwl63) v(vpwr)
 .save v(xcol.xperiphery.rbx) i(vcolumn) i(vwordline)
 

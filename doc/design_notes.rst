@@ -209,3 +209,16 @@ Standby current of the periphery
    PMOS of the latch's input gate. The limit of result 6 is met with
    8.3 nA a bit to spare. Longer low-threshold PMOS, or regular-Vt PMOS
    where speed allows, would bring the periphery inside the budget.
+
+CI time
+   A clean-clone run of ``.ci/run`` took 18 min 33 s on 8 cores with
+   121 min of CPU time, four times the CPU time of the same sign-off
+   run in a design session, because CI runs the stock ngspice build.
+   Most of it was ``column_rw`` (17 runs and one fault run of 1.5 to 4
+   minutes each) and the 300 runs of ``cell_margin_mc`` (9.2 s each).
+   The transient of ``column_rw`` now has 500 ps output steps in place
+   of 100 ps, which bounded the internal step. Against 100 ps the
+   figures at ``tt``, 0.8 V moved by less than 0.5 mV and 15 ps, and
+   the run took 15.1 s in place of 36.6 s in the session's build. Output
+   steps of 1 ns gave no further gain and moved the RWL delay by 40 ps.
+   In ``cell_margin_mc`` the output step does not bound the run time.
