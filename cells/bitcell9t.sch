@@ -12,6 +12,9 @@ T {access 1.26 wide to beat the pull-up at fs_cold with mismatch} -330 40 0 0 0.
 T {N1 wide for the '0' current, L 0.35 gives the most current at ss_cold and fs_cold} 640 -140 0 0 0.15 0.15 {}
 T {N2 sets the '0' current with N1, drawn equal to N3} 640 140 0 0 0.15 0.15 {}
 T {N3 equal to N2 so that leakage does not depend on data} 840 140 0 0 0.15 0.15 {}
+T {matched to MPL} 240 -140 0 0 0.15 0.15 {}
+T {matched to MNL} 240 120 0 0 0.15 0.15 {}
+T {matched to MAL} 440 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPL
 W=0.64
 L=0.15

@@ -12,6 +12,12 @@ T {restores the '1' side at sf_cold} 640 -212 0 0 0.15 0.15 {}
 T {enable next to the output} 640 -112 0 0 0.15 0.15 {}
 T {lvt series pair, holds WBL low against the access current at fs_cold} 640 88 0 0 0.15 0.15 {}
 T {same as the WBL stack} 940 -212 0 0 0.15 0.15 {}
+T {same as the data inverter} 340 -112 0 0 0.15 0.15 {}
+T {same as the data inverter} 340 88 0 0 0.15 0.15 {}
+T {series with MNBLE, same size} 640 188 0 0 0.15 0.15 {}
+T {same as MPBLE} 940 -112 0 0 0.15 0.15 {}
+T {same as MNBLE} 940 88 0 0 0.15 0.15 {}
+T {same as MNBLD} 940 188 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MPDATA
 W=1.5
 L=0.35

@@ -222,3 +222,6 @@ CI time
    the run took 15.1 s in place of 36.6 s in the session's build. Output
    steps of 1 ns gave no further gain and moved the RWL delay by 40 ps.
    In ``cell_margin_mc`` the output step does not bound the run time.
+   With the wider step a clean-clone run of ``.ci/run`` took 13 min 39 s
+   on 8 cores with 94.6 min of CPU time, now mostly the 300 runs of
+   ``cell_margin_mc``.
