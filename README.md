@@ -23,13 +23,13 @@ Rocky-bitline is the read path of a low-voltage SRAM macro on SKY130. One read b
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/rocky.toml`, on schematic transistors with estimated wire loads. Nothing is drawn or extracted yet, and the model is not built, so no figure comes from an extracted layout or from the model.
+Every figure below comes from one whole sign-off run, `signoff run signoff/rocky.toml` as `.ci/run` calls it on a clean clone, on schematic transistors with estimated wire loads. Nothing is drawn or extracted yet, and the model is not built, so no figure comes from an extracted layout or from the model.
 
 | Result | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | 1: reads and writes of rows 0 and 63, four patterns, 0.8 V | 0 bit errors | 0 | tt, ss_cold, ff_hot, fs_cold, sf_cold | schematic |
 | 2: '1' bitline above the trip point at the latch instant, 0.8 V | at least 100 mV | 157 mV (worst) | fs_cold | schematic |
-| 3: read access time, RWL to DOUT, 0.8 V | at most 50 ns | 24.7 ns | ss_cold | schematic |
+| 3: read access time, RWL to DOUT, 0.8 V | at most 50 ns | 24.9 ns | ss_cold | schematic |
 | 4: mismatch margin, mean less four sigma of 100 samples, 0.8 V | at least 40 mV | 259 mV | ss_cold | schematic |
 | 4: the same | at least 40 mV | 165 mV | ff_hot at 0.8 V | schematic |
 | 5: hold SNM, mean less four sigma of 100 samples | at least 60 mV | 284 mV | ss_cold | schematic |
@@ -40,17 +40,17 @@ Every figure below comes from one whole sign-off run, `signoff run signoff/rocky
 | main function at 1.0 V and at 0.9 V | 0 bit errors | 0 | every corner | schematic |
 | time left on the weakest '0', mean less four sigma of 100 samples | at least 0 ns | 17.1 ns, 21.2 ns | ss_cold, fs_cold | schematic |
 | stretch: correct read at 0.7 V | 0 bit errors | 0 | tt | schematic |
-| stretch: access time at 1.0 V | at most 20 ns | 9.97 ns | tt | schematic |
+| stretch: access time at 1.0 V | at most 20 ns | 9.98 ns | tt | schematic |
 
 The read-write testbench prints its design quantities at every corner. These are from the same run, at 0.8 V.
 
 | Corner | '1' margin (mV) | Access (ns) | Read energy (pJ) | Trip point (V) | '0' time from row select (ns) | RWL delay (ns) |
 |---|---|---|---|---|---|---|
-| tt | 245 | 25.0 | 0.181 | 0.568 | 5.59 | 1.51 |
-| ss_cold | 292 | 24.7 | 0.175 | 0.517 | 10.97 | 3.01 |
-| ff_hot | 194 | 25.1 | 0.527 | 0.616 | 3.12 | 0.94 |
-| fs_cold | 157 | 25.1 | 0.214 | 0.657 | 6.92 | 2.47 |
-| sf_cold | 353 | 23.9 | 0.163 | 0.455 | 7.69 | 2.72 |
+| tt | 245 | 25.0 | 0.181 | 0.568 | 5.58 | 1.51 |
+| ss_cold | 292 | 24.9 | 0.174 | 0.517 | 10.93 | 2.99 |
+| ff_hot | 195 | 25.1 | 0.528 | 0.616 | 3.15 | 0.98 |
+| fs_cold | 157 | 25.1 | 0.214 | 0.657 | 6.86 | 2.42 |
+| sf_cold | 353 | 23.9 | 0.165 | 0.455 | 7.67 | 2.68 |
 
 The read energy at ff_hot is mostly the leakage of the 128 wordline drivers on VDDWL during the read window. The row binds energy at tt only.
 
@@ -76,7 +76,7 @@ A read starts with PCHB low, which holds RBL at VDD. PCHB rises, and the row sel
 
 A write raises WE with D valid, pulses the row's write select for the write pulse, and drops WE after WWL has fallen. The next read's row select may rise the write-to-read gap after the write select falls. Outside writes WBL and WBLB float. In standby every wordline and WE are low and PCHB stays low, so RBL is held at VDD.
 
-The strobe delay depends on the supply alone and is the same at every corner and temperature. The macro's timing block launches the row select and the strobe together. Between table points every time is interpolated linearly in VDD.
+The strobe delay depends on the supply alone and is the same at every corner and temperature. The macro's timing block launches the row select and the strobe together. Between table points every time is interpolated linearly in VDD. The column has no feedback amplifier and no self-biased block, so no stability or start-up figure applies.
 
 The benches take these times from benches/timing.inc. The strobe delay, the write pulse and the write-to-read gap are measured between the row selects and the strobe at the inputs of identical bench buffers.
 
@@ -111,7 +111,7 @@ CPU time of one run of each testbench at tt, measured with `/usr/bin/time ngspic
 | cell_margin_mc | 0.8 V | 8.0 s | 2.4 s | 300 |
 | snm_hold | 0.8 V | 0.1 s | 0.1 s | 100 |
 
-A whole `.ci/run` on a clean clone, with an empty home folder and the stock ngspice build, took 13 min 39 s of wall time and 94 min 36 s of CPU time on 8 cores, of which `signoff run` spent 708 s on the rows and 110 s on the planted fault.
+A whole `.ci/run` on a clean clone, with an empty home folder and the stock ngspice build, took 13 min 39 s of wall time and 94 min 36 s of CPU time on 8 cores, of which `signoff run` spent 708 s on the rows and 110 s on the planted fault. Limited to 2 cores with `taskset -c 0,1`, the same run took 44 min 8 s.
 
 ## Open items
 
