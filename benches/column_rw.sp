@@ -167,15 +167,6 @@ while pattern < 4
   let vsup = v(vpwr)[0]
   let half = vsup / 2
 
-  let value0 = 1
-  if pattern < 2
-    let value0 = 0
-  end
-  let value63 = 1
-  if pattern = 1
-    let value63 = 0
-  end
-
   let read = 1
   while read < 5
     * reads 1 and 3 on row 0, 2 and 4 on row 63; the second read of a row sees it flipped
@@ -184,11 +175,11 @@ while pattern < 4
       let count = 2
     end
     if read = 1 | read = 3
-      let expect = value0
+      let expect = expect0
       meas tran t_select when v(rin0)=$&half rise=$&count
       meas tran t_rwl when v(rwl0)=$&half rise=$&count
     else
-      let expect = value63
+      let expect = expect63
       meas tran t_select when v(rin63)=$&half rise=$&count
       meas tran t_rwl when v(rwl63)=$&half rise=$&count
     end
@@ -248,18 +239,8 @@ while pattern < 4
   while row < 64
     let tile = floor(row / 8)
     let cell = row - 8 * tile
-    let expect = 0
-    if pattern = 0
-      let expect = row - 2 * floor(row / 2)
-    end
-    if pattern = 2
-      let expect = 1
-    end
-    if pattern = 3
-      if row = 0 | row = 63
-        let expect = 1
-      end
-    end
+    set expected = expect{$&row}
+    let expect = $expected
     let stored = v(xcol.xtile{$&tile}.xcell{$&cell}.q)[$&end_index]
     if (stored > half) <> expect
       let errors = errors + 1
