@@ -19,6 +19,31 @@ proc pwl_butterfly {right_low right_high left_low left_high {right_top 1.0}} {
 
 set cases [file join $root tests cases]
 
+# snm_ideal_right.data and snm_ideal_left.data are written by tests/cases/snm_ideal.sp
+test snm_ideal_curves_are_generated {
+    set folder [file join $root build snm_ideal]
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b [file join $cases snm_ideal.sp] > ngspice.log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "ngspice on snm_ideal.sp: $message"
+    }
+    foreach side {right left} {
+        set name snm_ideal_$side.data
+        set channel [open [file join $folder $name] r]
+        set fresh [read $channel]
+        close $channel
+        set channel [open [file join $cases $name] r]
+        set committed [read $channel]
+        close $channel
+        if {$fresh ne $committed} {
+            error "$name differs from what snm_ideal.sp writes"
+        }
+    }
+}
+
 # ngspice B-source inverters with switching points 0.3 V and 0.7 V hold a 0.3 V square in each lobe
 test snm_ideal_inverters {
     set right [snm::read_curve [file join $cases snm_ideal_right.data]]
