@@ -40,8 +40,6 @@ vbench vpwr_bench 0 {vdd}
 
 * ops: 1 write row 0, 2 write row 63, 3 read row 0, 4 read row 63,
 * 5 flip row 0, 6 read row 0, 7 restore row 0, 8 flip row 63, 9 read row 63, 10 restore row 63
-.param value0 = {pattern_value(pattern, 0, 1)}
-.param value63 = {pattern_value(pattern, 1, 1)}
 
 vd d_in 0 pwl(0 0
 + {t1} {vdd * (1 - value0)} {t1 + tedge} {vdd * value0}
