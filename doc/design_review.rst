@@ -138,7 +138,8 @@ below.
        latch and prints the time left from the buffer switching to the
        latch instant. Project rows bind its mean less four sigma at
        ``ss_cold`` and ``fs_cold``. The wide read port carries 7.2 uA at
-       ``ss_cold``, and 17.1 ns is left there at four sigma.
+       ``ss_cold`` (scratch testbench), and ``signoff run
+       signoff/rocky.toml`` leaves 17.1 ns there at four sigma.
      - project rows ``zero_slack_ss_cold_*`` and ``zero_slack_fs_cold_*``
        with their goals
    * - S2
