@@ -156,6 +156,15 @@ Latch at 0.7 V
    is recorded and not fixed. A longer strobe at 0.7 V, or a stronger
    input gate, would be the fix.
 
+Access measurement on a late DOUT
+   At 0.7 V and ss, 70 C (``make crossings``) a ``column_rw`` run was
+   voided because the access measurement found no DOUT edge after the
+   strobe. The testbench looked for an edge whenever the value read
+   differed from the previous read, but the previous DOUT had still
+   been settling when it was sampled and crossed over before the next
+   strobe. The testbench now looks for an edge only when DOUT at the
+   strobe's rise differs from the value read.
+
 Scratch simulations
    Scratch decks run without the sign-off command's ngspice start-up
    file gave figures that differed from its runs of the same sample.
