@@ -11,10 +11,10 @@ T {keeper} 560 -220 0 0 0.3 0.3 {}
 T {keeper gate, open while STROBE is low} 760 -220 0 0 0.3 0.3 {}
 T {lvt, raises STROBEB at the latch instant} 40 -150 0 0 0.12 0.12 {}
 T {lvt, STROBEB must fall early to shut the keeper gate} 40 140 0 0 0.12 0.12 {}
-T {lvt, passes a high RBX that the nfet stops short of} 240 -150 0 0 0.12 0.12 {}
+T {lvt, passes a high RBX that the nfet stops short of, 0.5 um long for standby leakage} 240 -150 0 0 0.12 0.12 {}
 T {lvt, passes a low RBX at ss_cold} 240 140 0 0 0.12 0.12 {}
-T {lvt, 20 fF and the next inverter at sf_cold} 440 -150 0 0 0.12 0.12 {}
-T {lvt, DOUT fall at ss_cold} 440 140 0 0 0.12 0.12 {}
+T {lvt, 20 fF and the next inverter at ss_cold, 0.45 um long for standby leakage} 440 -150 0 0 0.12 0.12 {}
+T {lvt, DOUT fall at ss_cold, wide because its leakage is negligible} 440 140 0 0 0.12 0.12 {}
 T {long, so the input gate always wins} 640 -150 0 0 0.12 0.12 {}
 T {long, so the input gate always wins} 640 140 0 0 0.12 0.12 {}
 T {minimum, shut while the input gate is open} 840 -150 0 0 0.12 0.12 {}
@@ -36,8 +36,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -100 0 0 {name=MPT1
-W=1.0
-L=0.35
+W=2.0
+L=0.5
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -52,15 +52,15 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -100 0 0 {name=MPO
-W=2.0
-L=0.35
+W=2.5
+L=0.45
 nf=1
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=MNO
-W=1.0
+W=1.5
 L=0.15
 nf=1
 mult=1

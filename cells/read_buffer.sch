@@ -4,19 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {lvt pull-up against a long pull-down puts the trip point near 0.55 V} 40 -140 0 0 0.15 0.15 {}
-T {gate areas of 0.35 and 0.5 um2 keep the trip sigma under 10 mV} 40 -120 0 0 0.15 0.15 {}
-T {long pull-down, weak on purpose to raise the trip point} 40 120 0 0 0.15 0.15 {}
+T {gate areas of 1.5 and 0.6 um2 keep the trip sigma near 5 mV} 40 -160 0 0 0.15 0.15 {}
+T {lvt pull-up against a long pull-down puts the trip point near 0.53 V} 40 -140 0 0 0.15 0.15 {}
+T {0.5 um long for standby leakage, 3 um wide to recharge the latch input on a '0'} 40 -120 0 0 0.15 0.15 {}
+T {long pull-down, weak on purpose to raise the trip point, 1.2 um to sink the latch node on a '1'} 40 120 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MPB
-W=1.0
-L=0.35
+W=3.0
+L=0.5
 nf=1
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNB
-W=1.0
+W=1.2
 L=0.5
 nf=1
 mult=1
