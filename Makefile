@@ -40,3 +40,23 @@ crossings: netlists
 
 clean:
 	rm -rf build
+
+# drawn blocks, written by Magic into build/layout
+# Magic exits 0 even when a script stops on an error, so the result is checked
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := bitcell9t tile8 periphery column
+
+.PHONY: layout
+layout: $(DRAWN:%=build/layout/%.gds)
+
+signoff: layout
+
+build/layout/%.gds: layout/%.tcl layout/rules.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@grep 'drc errors' build/layout/$*.log
+	@test -f $@ || { echo "no $@, see build/layout/$*.log"; exit 1; }
+
+build/layout/tile8.gds: build/layout/bitcell9t.gds
+build/layout/column.gds: build/layout/tile8.gds build/layout/periphery.gds
