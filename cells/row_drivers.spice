@@ -86,68 +86,68 @@ xrwl62 RIN62 RWL62 VDDWL VSS wl_driver
 xrwl63 RIN63 RWL63 VDDWL VSS wl_driver
 
 * write wordlines
-xwwl0 WIN0 WWL0 VDDWL VSS wl_driver
-xwwl1 WIN1 WWL1 VDDWL VSS wl_driver
-xwwl2 WIN2 WWL2 VDDWL VSS wl_driver
-xwwl3 WIN3 WWL3 VDDWL VSS wl_driver
-xwwl4 WIN4 WWL4 VDDWL VSS wl_driver
-xwwl5 WIN5 WWL5 VDDWL VSS wl_driver
-xwwl6 WIN6 WWL6 VDDWL VSS wl_driver
-xwwl7 WIN7 WWL7 VDDWL VSS wl_driver
-xwwl8 WIN8 WWL8 VDDWL VSS wl_driver
-xwwl9 WIN9 WWL9 VDDWL VSS wl_driver
-xwwl10 WIN10 WWL10 VDDWL VSS wl_driver
-xwwl11 WIN11 WWL11 VDDWL VSS wl_driver
-xwwl12 WIN12 WWL12 VDDWL VSS wl_driver
-xwwl13 WIN13 WWL13 VDDWL VSS wl_driver
-xwwl14 WIN14 WWL14 VDDWL VSS wl_driver
-xwwl15 WIN15 WWL15 VDDWL VSS wl_driver
-xwwl16 WIN16 WWL16 VDDWL VSS wl_driver
-xwwl17 WIN17 WWL17 VDDWL VSS wl_driver
-xwwl18 WIN18 WWL18 VDDWL VSS wl_driver
-xwwl19 WIN19 WWL19 VDDWL VSS wl_driver
-xwwl20 WIN20 WWL20 VDDWL VSS wl_driver
-xwwl21 WIN21 WWL21 VDDWL VSS wl_driver
-xwwl22 WIN22 WWL22 VDDWL VSS wl_driver
-xwwl23 WIN23 WWL23 VDDWL VSS wl_driver
-xwwl24 WIN24 WWL24 VDDWL VSS wl_driver
-xwwl25 WIN25 WWL25 VDDWL VSS wl_driver
-xwwl26 WIN26 WWL26 VDDWL VSS wl_driver
-xwwl27 WIN27 WWL27 VDDWL VSS wl_driver
-xwwl28 WIN28 WWL28 VDDWL VSS wl_driver
-xwwl29 WIN29 WWL29 VDDWL VSS wl_driver
-xwwl30 WIN30 WWL30 VDDWL VSS wl_driver
-xwwl31 WIN31 WWL31 VDDWL VSS wl_driver
-xwwl32 WIN32 WWL32 VDDWL VSS wl_driver
-xwwl33 WIN33 WWL33 VDDWL VSS wl_driver
-xwwl34 WIN34 WWL34 VDDWL VSS wl_driver
-xwwl35 WIN35 WWL35 VDDWL VSS wl_driver
-xwwl36 WIN36 WWL36 VDDWL VSS wl_driver
-xwwl37 WIN37 WWL37 VDDWL VSS wl_driver
-xwwl38 WIN38 WWL38 VDDWL VSS wl_driver
-xwwl39 WIN39 WWL39 VDDWL VSS wl_driver
-xwwl40 WIN40 WWL40 VDDWL VSS wl_driver
-xwwl41 WIN41 WWL41 VDDWL VSS wl_driver
-xwwl42 WIN42 WWL42 VDDWL VSS wl_driver
-xwwl43 WIN43 WWL43 VDDWL VSS wl_driver
-xwwl44 WIN44 WWL44 VDDWL VSS wl_driver
-xwwl45 WIN45 WWL45 VDDWL VSS wl_driver
-xwwl46 WIN46 WWL46 VDDWL VSS wl_driver
-xwwl47 WIN47 WWL47 VDDWL VSS wl_driver
-xwwl48 WIN48 WWL48 VDDWL VSS wl_driver
-xwwl49 WIN49 WWL49 VDDWL VSS wl_driver
-xwwl50 WIN50 WWL50 VDDWL VSS wl_driver
-xwwl51 WIN51 WWL51 VDDWL VSS wl_driver
-xwwl52 WIN52 WWL52 VDDWL VSS wl_driver
-xwwl53 WIN53 WWL53 VDDWL VSS wl_driver
-xwwl54 WIN54 WWL54 VDDWL VSS wl_driver
-xwwl55 WIN55 WWL55 VDDWL VSS wl_driver
-xwwl56 WIN56 WWL56 VDDWL VSS wl_driver
-xwwl57 WIN57 WWL57 VDDWL VSS wl_driver
-xwwl58 WIN58 WWL58 VDDWL VSS wl_driver
-xwwl59 WIN59 WWL59 VDDWL VSS wl_driver
-xwwl60 WIN60 WWL60 VDDWL VSS wl_driver
-xwwl61 WIN61 WWL61 VDDWL VSS wl_driver
-xwwl62 WIN62 WWL62 VDDWL VSS wl_driver
-xwwl63 WIN63 WWL63 VDDWL VSS wl_driver
+xwwl0 WIN0 WWL0 VDDWL VSS wwl_driver
+xwwl1 WIN1 WWL1 VDDWL VSS wwl_driver
+xwwl2 WIN2 WWL2 VDDWL VSS wwl_driver
+xwwl3 WIN3 WWL3 VDDWL VSS wwl_driver
+xwwl4 WIN4 WWL4 VDDWL VSS wwl_driver
+xwwl5 WIN5 WWL5 VDDWL VSS wwl_driver
+xwwl6 WIN6 WWL6 VDDWL VSS wwl_driver
+xwwl7 WIN7 WWL7 VDDWL VSS wwl_driver
+xwwl8 WIN8 WWL8 VDDWL VSS wwl_driver
+xwwl9 WIN9 WWL9 VDDWL VSS wwl_driver
+xwwl10 WIN10 WWL10 VDDWL VSS wwl_driver
+xwwl11 WIN11 WWL11 VDDWL VSS wwl_driver
+xwwl12 WIN12 WWL12 VDDWL VSS wwl_driver
+xwwl13 WIN13 WWL13 VDDWL VSS wwl_driver
+xwwl14 WIN14 WWL14 VDDWL VSS wwl_driver
+xwwl15 WIN15 WWL15 VDDWL VSS wwl_driver
+xwwl16 WIN16 WWL16 VDDWL VSS wwl_driver
+xwwl17 WIN17 WWL17 VDDWL VSS wwl_driver
+xwwl18 WIN18 WWL18 VDDWL VSS wwl_driver
+xwwl19 WIN19 WWL19 VDDWL VSS wwl_driver
+xwwl20 WIN20 WWL20 VDDWL VSS wwl_driver
+xwwl21 WIN21 WWL21 VDDWL VSS wwl_driver
+xwwl22 WIN22 WWL22 VDDWL VSS wwl_driver
+xwwl23 WIN23 WWL23 VDDWL VSS wwl_driver
+xwwl24 WIN24 WWL24 VDDWL VSS wwl_driver
+xwwl25 WIN25 WWL25 VDDWL VSS wwl_driver
+xwwl26 WIN26 WWL26 VDDWL VSS wwl_driver
+xwwl27 WIN27 WWL27 VDDWL VSS wwl_driver
+xwwl28 WIN28 WWL28 VDDWL VSS wwl_driver
+xwwl29 WIN29 WWL29 VDDWL VSS wwl_driver
+xwwl30 WIN30 WWL30 VDDWL VSS wwl_driver
+xwwl31 WIN31 WWL31 VDDWL VSS wwl_driver
+xwwl32 WIN32 WWL32 VDDWL VSS wwl_driver
+xwwl33 WIN33 WWL33 VDDWL VSS wwl_driver
+xwwl34 WIN34 WWL34 VDDWL VSS wwl_driver
+xwwl35 WIN35 WWL35 VDDWL VSS wwl_driver
+xwwl36 WIN36 WWL36 VDDWL VSS wwl_driver
+xwwl37 WIN37 WWL37 VDDWL VSS wwl_driver
+xwwl38 WIN38 WWL38 VDDWL VSS wwl_driver
+xwwl39 WIN39 WWL39 VDDWL VSS wwl_driver
+xwwl40 WIN40 WWL40 VDDWL VSS wwl_driver
+xwwl41 WIN41 WWL41 VDDWL VSS wwl_driver
+xwwl42 WIN42 WWL42 VDDWL VSS wwl_driver
+xwwl43 WIN43 WWL43 VDDWL VSS wwl_driver
+xwwl44 WIN44 WWL44 VDDWL VSS wwl_driver
+xwwl45 WIN45 WWL45 VDDWL VSS wwl_driver
+xwwl46 WIN46 WWL46 VDDWL VSS wwl_driver
+xwwl47 WIN47 WWL47 VDDWL VSS wwl_driver
+xwwl48 WIN48 WWL48 VDDWL VSS wwl_driver
+xwwl49 WIN49 WWL49 VDDWL VSS wwl_driver
+xwwl50 WIN50 WWL50 VDDWL VSS wwl_driver
+xwwl51 WIN51 WWL51 VDDWL VSS wwl_driver
+xwwl52 WIN52 WWL52 VDDWL VSS wwl_driver
+xwwl53 WIN53 WWL53 VDDWL VSS wwl_driver
+xwwl54 WIN54 WWL54 VDDWL VSS wwl_driver
+xwwl55 WIN55 WWL55 VDDWL VSS wwl_driver
+xwwl56 WIN56 WWL56 VDDWL VSS wwl_driver
+xwwl57 WIN57 WWL57 VDDWL VSS wwl_driver
+xwwl58 WIN58 WWL58 VDDWL VSS wwl_driver
+xwwl59 WIN59 WWL59 VDDWL VSS wwl_driver
+xwwl60 WIN60 WWL60 VDDWL VSS wwl_driver
+xwwl61 WIN61 WWL61 VDDWL VSS wwl_driver
+xwwl62 WIN62 WWL62 VDDWL VSS wwl_driver
+xwwl63 WIN63 WWL63 VDDWL VSS wwl_driver
 .ends

@@ -4,12 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {lvt for the rise at sf_cold, L=0.5 cuts its standby leakage at ff_hot sixfold} 340 -160 0 0 0.15 0.15 {}
+T {lvt for the rise at sf_cold, L=1 cuts its leakage at fs, 70 C to 24 nA from 180 nA at 12/0.5} 340 -160 0 0 0.15 0.15 {}
 T {lvt, nfet_01v8 is nearly off at fs_cold} 340 140 0 0 0.15 0.15 {}
-T {first stage about a quarter of the output} 40 -160 0 0 0.15 0.15 {}
-T {lvt, so MID falls fast at fs_cold and ss_cold} 40 140 0 0 0.15 0.15 {}
+T {lvt, wide for the large gate of MP2, so RWL falls in under 3 ns at ss_cold} 40 -160 0 0 0.15 0.15 {}
+T {lvt and wide, so MID falls fast under the long pull-up's gate at ss_cold} 40 140 0 0 0.15 0.15 {}
+T {nmos lift from the row select, carries the start of the rise at sf_cold and leaks under 2 nA at ff, 70 C} 640 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MP1
-W=2.0
+W=4.0
 L=0.35
 nf=1
 mult=1
@@ -17,7 +18,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MN1
-W=1.0
+W=4.0
 L=0.15
 nf=1
 mult=1
@@ -25,8 +26,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -100 0 0 {name=MP2
-W=12.0
-L=0.5
+W=16.0
+L=1.0
 nf=2
 mult=1
 model=pfet_01v8_lvt
@@ -34,6 +35,14 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=MN2
 W=2.0
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=MNA
+W=8.0
 L=0.15
 nf=1
 mult=1
@@ -56,6 +65,10 @@ C {lab_pin.sym} 320 70 0 1 {name=l13 lab=OUT}
 C {lab_pin.sym} 280 100 0 0 {name=l14 lab=MID}
 C {lab_pin.sym} 320 130 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 320 100 0 1 {name=l16 lab=VSS}
+C {lab_pin.sym} 620 70 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 580 100 0 0 {name=l18 lab=IN}
+C {lab_pin.sym} 620 130 0 1 {name=l19 lab=OUT}
+C {lab_pin.sym} 620 100 0 1 {name=l20 lab=VSS}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=IN}
 C {opin.sym} -400 -270 0 0 {name=p2 lab=OUT}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=VDD}

@@ -7,6 +7,7 @@ set contract {
     read_buffer  {RBL RBX VDD VSS}
     latch        {RBX STROBE DOUT VDD VSS}
     wl_driver    {IN OUT VDD VSS}
+    wwl_driver   {IN OUT VDD VSS}
 }
 
 proc subckt_ports {path name} {
