@@ -235,11 +235,9 @@ while pattern < 4
   let end_index = length(time) - 1
   let row = 0
   while row < 64
-    let tile = floor(row / 8)
-    let cell = row - 8 * tile
     set expected = expect{$&row}
     let expect = $expected
-    let stored = v(xcol.xtile{$&tile}.xcell{$&cell}.q)[$&end_index]
+    let stored = v(state{$&row})[$&end_index]
     if (stored > half) <> expect
       let errors = errors + 1
       echo "row $&row of pattern $&pattern holds $&stored, expected $&expect"

@@ -15,6 +15,7 @@ puts $out ""
 puts $out "* pattern 0 checkerboard, 1 all-0, 2 all-1, 3 worst-case leakage"
 puts $out "* with flip_ends = 1 rows 0 and 63 start at the complement of their pattern value, so the first writes must flip them"
 puts $out "* each deck sets flip_ends; valueN is row N's pattern value, and expectN the same for the control section"
+puts $out "* stateN copies row N's Q to the top level, because a name built in a control loop is not mapped onto an extracted column"
 puts $out ".param pattern = 0"
 puts $out ".func pattern_value(p, odd, end) {p == 0 ? odd : p == 2 ? 1 : p == 3 ? end : 0}"
 puts $out ""
@@ -31,6 +32,7 @@ for {set row 0} {$row < 64} {incr row} {
     puts $out ".csparam expect$row = {value$row}"
     puts $out ".param start$row = {$start}"
     puts $out ".ic v($cell.q) = {vdd * start$row} v($cell.qb) = {vdd * (1 - start$row)}"
-    puts $out ".save v($cell.q)"
+    puts $out "bstate$row state$row 0 v = v($cell.q)"
+    puts $out ".save v(state$row)"
 }
 close $out

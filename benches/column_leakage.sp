@@ -1,0 +1,96 @@
+column_leakage: standby leakage of the drawn column alone, three data patterns
+
+.include ../cells/tile8.spice
+.include ../cells/periphery.spice
+.include ../cells/column.spice
+.include lib/drive.spice
+.include lib/column_state.spice
+.include timing.inc
+
+.param flip_ends = 0
+
+vcolumn vpwr 0 {vdd}
+vbench vpwr_bench 0 {vdd}
+
+* one strobed read of row 0 sets the latch, then every control input rests low
+.param tedge = 200p
+.param t1 = 5n
+.param tr0 = {t1 + trelease}
+.param tr1 = {tr0 + tstb + tstrobe + 1n}
+.param ts0 = {tr0 + tstb}
+.param ts1 = {ts0 + tstrobe}
+.param tp1 = {tr1 + 1n}
+.param tsettle = {tp1 + 150n}
+.param twindow = 50n
+vpchb pchb_in 0 pwl(0 0 {t1} 0 {t1 + tedge} {vdd} {tp1} {vdd} {tp1 + tedge} 0)
+vrin0 rin0_in 0 pwl(0 0 {tr0} 0 {tr0 + tedge} {vdd} {tr1} {vdd} {tr1 + tedge} 0)
+vstrobe strobe_in 0 pwl(0 0 {ts0} 0 {ts0 + tedge} {vdd} {ts1} {vdd} {ts1 + tedge} 0)
+
+xdrive_pchb pchb_in pchb vpwr_bench 0 drive
+xdrive_strobe strobe_in strobe vpwr_bench 0 drive
+xdrive_rin0 rin0_in rin0 vpwr_bench 0 drive
+xdrive_we 0 we vpwr_bench 0 drive
+xdrive_d 0 d vpwr_bench 0 drive
+
+* the read that sets the latch raises row 0 from a bench buffer, every other wordline is tied low
+xdrive_rwl0 rin0 rwl0 vpwr_bench 0 drive
+
+xcol rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb we d strobe dout rbl vpwr 0
++ column
+
+xdout_load dout dout_next vpwr_bench 0 drive
+cdout dout 0 20f
+
+.tran 200p {tsettle + twindow}
+.save v(rbl) v(dout) v(strobe) v(vpwr) i(vcolumn)
+
+.control
+let vsup = 0
+let worst = 0
+let unsettled = 0
+let pattern = 0
+* checkerboard, all-0 and all-1
+while pattern < 3
+  alterparam pattern = $&pattern
+  reset
+  run
+  let end_index = length(time) - 1
+  let t_end = time[$&end_index]
+  let t_start = t_end - 50n
+  let t_early = t_end - 100n
+  meas tran current avg i(vcolumn) from=$&t_start to=$&t_end
+  meas tran current_early avg i(vcolumn) from=$&t_early to=$&t_start
+  let per_bit = -current / 64
+
+  * the current must have stopped moving before it counts as leakage
+  if abs(current_early - current) > 0.05 * abs(current)
+    let unsettled = unsettled + 1
+    echo "pattern $&pattern: current still moving, $&current_early A then $&current A"
+  end
+
+  * a latch or bitline left off its rail would draw more than a settled column
+  let vsup = v(vpwr)[0]
+  let dout_end = v(dout)[$&end_index]
+  let rbl_end = v(rbl)[$&end_index]
+  if dout_end > 0.1 * vsup & dout_end < 0.9 * vsup
+    let unsettled = unsettled + 1
+    echo "pattern $&pattern: dout at $&dout_end V"
+  end
+  if rbl_end < vsup - 0.01
+    let unsettled = unsettled + 1
+    echo "pattern $&pattern: rbl at $&rbl_end V"
+  end
+  echo "pattern $&pattern: $&per_bit A a bit"
+  if per_bit > worst
+    let worst = per_bit
+  end
+  let pattern = pattern + 1
+end
+if unsettled = 0
+  let leakage_na = worst * 1e9
+  echo "leakage_na = $&leakage_na"
+end
+.endc
+.end
