@@ -16,7 +16,7 @@ build/spice/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/rocky.toml column_rw --corner tt
 
 unit: netlists
@@ -60,3 +60,17 @@ build/layout/%.gds: layout/%.tcl layout/rules.tcl
 
 build/layout/tile8.gds: build/layout/bitcell9t.gds
 build/layout/column.gds: build/layout/tile8.gds build/layout/periphery.gds
+
+# pictures of the drawn blocks for the documents, committed with this rule as their source
+PICTURES := doc/layout_bitcell9t.png doc/layout_tile8.png doc/layout_column.png
+.PHONY: pictures
+pictures: $(PICTURES)
+
+doc/layout_bitcell9t.png: build/layout/bitcell9t.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@ -rd width=760 -rd height=420
+
+doc/layout_tile8.png: build/layout/tile8.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@ -rd width=240 -rd height=1000
+
+doc/layout_column.png: build/layout/column.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@ -rd width=80 -rd height=2400

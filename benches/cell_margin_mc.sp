@@ -120,8 +120,8 @@ xload61 rbl wbl wblb 0 0 vpwr 0 bitcell9t
 xload62 rbl wbl wblb 0 0 vpwr 0 bitcell9t
 xload63 rbl wbl wblb 0 0 vpwr 0 bitcell9t
 
-* read bitline wire, 166 um of met2 at 0.2 fF/um as in the column
-crbl_wire rbl 0 33f
+* read bitline wire of the drawn column, 33.7 fF in its extraction (signoff run signoff/column.toml)
+crbl_wire rbl 0 33.7f
 
 * periphery
 xprecharge pchb rbl vpwr precharge

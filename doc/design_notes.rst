@@ -87,6 +87,40 @@ Wordline driver leakage
    which is 3.9 nA a bit over a 2048-bit macro. VDDWL is outside the
    column's standby row, so this figure is recorded here only.
 
+Read energy of the wordline drivers
+   At fs, 70 C, 0.8 V a read took 1.28 pJ, 1.13 pJ of it leakage of the
+   128 wordline drivers' pfet_01v8_lvt 12/0.5 pull-ups (181 nA each)
+   over the 54 ns read window. Three attempts were made. The first two
+   are estimates from a scratch testbench (one driver, its 32-cell row,
+   one cell and the bench buffer), the third is ``column_rw``.
+
+   ===== ================================================= ========== =============== ==========
+   Try   Read driver                                       Leakage,   RWL rise,       Read
+                                                           fs, 70 C   ss_cold/sf_cold energy
+   ===== ================================================= ========== =============== ==========
+   1     two pfet_01v8_lvt 16/0.5 in series                60.7 nA    4.15/4.95 ns    0.52 pJ
+   2     one pfet_01v8_lvt 32/1.0                          48.4 nA    4.06/3.94 ns    0.53 pJ
+   3     pfet_01v8_lvt 16/1.0 with an NMOS lift from the   24.4 nA    see below       0.424 pJ
+         row select, and a write driver of its own
+   ===== ================================================= ========== =============== ==========
+
+   The stack of the first try cut leakage 3.5 times but slowed the rise
+   2.5 times, and its larger gate, which swings inside the read window,
+   added about 55 fC a read. The long device of the second cost 163 fC
+   of its own charge a read. In the third, an nfet_01v8_lvt 8/0.15
+   from VDDWL to RWL, gated by the row select, carries the first 0.3 V
+   of the rise, where the PMOS is weakest at ``sf_cold``, and leaks
+   almost nothing with its gate and source at 0 V. The write wordline
+   is driven by its own cell (wwl_driver) with a pfet_01v8_lvt 12/1.5
+   pull-up, which leaks 8.7 nA at fs, 70 C, because WWL is outside the
+   read path. ``signoff sim signoff/rocky.toml column_rw --corner
+   fs_cold,ff_hot --at vdd=0.8 --at temp=70`` (schematic column, with
+   the repaired periphery) gave 0.424 pJ at fs, 70 C and 0.305 pJ at
+   ff, 70 C. The RWL delay at 0.8 V is at most 2.78 ns, at
+   ``sf_cold``. The costs are a slower full rise (90 % after 5.9 ns at
+   ``sf_cold`` against 4.0 ns), 0.222 pJ in place of 0.181 pJ at
+   ``tt``, and about 3.8 times the gate area on each row select.
+
 Periphery
 ---------
 
@@ -102,6 +136,36 @@ Latch lost the '0'
    inverter use nfet_01v8_lvt, and the keeper inverter is 1.0 um long.
    All 100 samples then read correctly, and the latch opens within
    3.6 ns at ``ss_cold`` and ``fs_cold``.
+
+Periphery standby current
+   At ``ff_hot``, 1.0 V the first periphery drew about 616 nA in
+   standby, twice the plan's 0.3 uA budget (see Crossings below for the
+   breakdown). A low-threshold PMOS leaks far less when it is longer
+   (1 um wide at ff, 70 C, 1.0 V: 160 nA at L = 0.35, 24 nA at 0.5,
+   6.2 nA at 0.7), while a regular-threshold pfet_01v8 carries only
+   0.58 uA at ``sf_cold`` and is too slow. The attempts, on scratch
+   copies of the ``cell_margin_mc`` deck at ``ss_cold`` and ``fs_cold``
+   (latch opening 2.76 ns and 2.56 ns before the change):
+
+   ===== ================================================ ================ ===========
+   Try   Change                                           Latch opening    Periphery
+   ===== ================================================ ================ ===========
+   1     MPB 1.0/0.5, MPT1 1.0/0.5, MPO 2.0/0.5           4.22, 3.45 ns    not taken
+   2     MPB 2.0/0.5, MPT1 2.0/0.5, MPO 3.0/0.5           3.49, 3.08 ns    not taken
+   3     as 2, MPO 2.5/0.45, MNO 1.5/0.15                 2.87, 2.35 ns    115 nA
+   4     as 3, MPB 3.0/0.5, MNB 1.2/0.5                   2.61, 2.15 ns    120 nA
+   ===== ================================================ ================ ===========
+
+   The fourth is used. ``signoff sim signoff/rocky.toml column_standby
+   --corner ff_hot`` (schematic column) then gave 4.00 nA a bit in
+   place of 11.7. Device drain currents at the end of the all-0 run
+   (scratch copy of that deck) give 119 nA for the periphery: 60 nA in
+   MPO, 32 nA in MPB and 26 nA in MPT1. The larger read-buffer gates
+   also bring the trip sigma from 8.2 mV to 5.3 mV
+   (``cell_margin_mc --corner ss_cold --samples 100``), and the trip
+   point at fs, 70 C, 0.8 V falls from 0.677 V to 0.644 V, which raises
+   the least '1' margin from 128 mV to 162 mV (``column_rw --corner
+   fs_cold --at vdd=0.8 --at temp=70``, schematic column).
 
 Slow mismatch run
    The first ``cell_margin_mc`` took 10 to 16 s of CPU a run, mostly in
@@ -169,6 +233,42 @@ Scratch simulations
    Scratch decks run without the sign-off command's ngspice start-up
    file gave figures that differed from its runs of the same sample.
    Scratch decks use a copy of that start-up file (``SPICE_USERINIT_DIR``).
+
+Layout
+------
+
+Contact overhang in the cell
+   The first drawn bitcell had 60 errors in Magic's full rules (li.5
+   and met1.5). Local interconnect must overhang a contact by 0.08 um on
+   two opposite sides, and at the minimum gate pitch the two
+   cross-coupling contacts had no room for it. The inverter gates were
+   moved 0.21 um apart, and the metal1 around two li-to-metal1 contacts
+   was widened.
+
+Taps in every cell
+   The tile was to carry the well and substrate taps, but the sign-off
+   command runs Magic's full rules, latch-up distances included, on the
+   bitcell alone, and a cell without taps fails there. Each bitcell
+   carries its own n-tap and p-tap, and the tile adds none.
+
+GDS top cell named by path
+   The first GDS of the bitcell had its top cell named
+   ``build/layout/bitcell9t``, because the cell was saved by path. The
+   scripts now build and save every cell inside build/layout.
+
+Magic exits 0 on a script error
+   Magic in batch returns 0 when a script stops on an error, so a
+   half-drawn cell could pass for a built one. The make rule deletes the
+   GDS first and fails when it was not written.
+
+Probe names on an extracted block
+   The sign-off command maps literal names such as
+   ``v(xtile.xcell0.q)`` in ``.ic``, ``.save`` and control lines onto
+   the flat extracted netlist, but not names built from a loop variable
+   in the control section, which voided the run ("no such variable").
+   The tile testbench writes its eight names out, and the pattern state
+   of the column copies each stored value to a top-level node
+   (``stateN``), which the control loop reads by a built name.
 
 Crossings
 ---------

@@ -4,7 +4,9 @@ Design review
 The plan of the column was reviewed before design work by reviewers who
 had only the specification and the plan. They worked concrete cases
 through it by hand and from the PDK's model files, without simulation.
-A second reading of the plan added the cases S1 to S3. Each finding,
+A second reading of the plan added the cases S1 to S3, a reading of the
+schematic first cut added V1 to V6, and a reading of the plan of the
+drawn column added L1 to L6. Each finding,
 its severity, the fix and the test or run that covers it are listed
 below.
 
@@ -161,3 +163,96 @@ below.
        every corner at exactly those values, with two reads back to back
        so that a read follows the precharge time alone.
      - rows ``function``, ``function_1v0`` and ``function_0v9``
+   * - V1
+     - Read energy away from ``tt`` was off its limit: 0.53 pJ at ff,
+       70 C, 0.8 V and 1.28 pJ at fs, 70 C, 0.8 V, most of it leakage of
+       the 128 wordline drivers' low-threshold pull-ups on VDDWL.
+     - serious
+     - The read wordline driver has a long pull-up with an NMOS lift from
+       the row select, and the write wordline has a driver of its own
+       with a longer pull-up. Project rows hold the energy at both
+       conditions.
+     - project rows ``energy_ff_hot_0v8`` and ``energy_fs_hot``
+   * - V2
+     - The least '1' margin (128 mV, trip point 0.677 V) was at fs,
+       70 C, 0.8 V, which no row ran.
+     - serious
+     - A project row holds the '1' margin there. The periphery repair
+       lowered the trip point at that condition to 0.644 V.
+     - project row ``margin_one_fs_hot``
+   * - V3
+     - The periphery drew about 616 nA in standby at ff, 70 C, 1.0 V
+       against a 0.3 uA budget.
+     - serious
+     - The low-threshold pull-ups of the read buffer and the latch are
+       0.45 to 0.5 um long and wider, which leaves about 120 nA. The
+       latch still opens within 3.4 ns at ``ss_cold``.
+     - rows ``leakage_ff_hot`` (rocky and column), ``margin_mc``,
+       ``zero_slack`` and the periphery's ``latch_open``
+   * - V4
+     - The CPU table of the README named a faster simulator build that
+       CI does not run.
+     - minor
+     - Every CPU time is measured with the ngspice that CI runs.
+     - the README's CPU table
+   * - V5
+     - Trapezoidal ringing at 500 ps output steps after the PCHB and
+       STROBE falls.
+     - minor
+     - Numerical, under 0.5 mV on every figure. Waveform plots will
+       come from a run that does not ring.
+     - the datasheet's plots, listed in signoff/pending
+   * - V6
+     - RBL rises 14 to 18 mV above VDD at precharge release through the
+       precharge device's overlap, and every '1' margin includes it.
+     - minor
+     - Physical and kept. The extracted column shows it too, and the
+       model must carry it.
+     - the model, listed in signoff/pending
+   * - L1
+     - A longer or weaker wordline pull-up alone cannot give both the
+       5 ns RWL rise at ``sf_cold`` and 0.5 pJ at fs, 70 C.
+     - serious
+     - The structure changed as proposed: a write driver of its own
+       (pfet_01v8_lvt 12/1.5), and a read driver whose 16/1.0 pull-up
+       leaks 24 nA at fs, 70 C, with an nfet_01v8_lvt lift from the row
+       select carrying the start of the rise. Three recorded attempts
+       are in the design notes.
+     - project rows ``energy_ff_hot_0v8`` and ``energy_fs_hot``; row
+       ``function`` at ``sf_cold`` and ``fs_cold`` for the writes
+   * - L2
+     - Once the column is drawn, the circuit fault in the bitcell's
+       schematic no longer reaches ``column_rw``, which simulates the
+       extracted column.
+     - serious
+     - The fault is aimed at the project row ``cell_margin_tt``, whose
+       testbench keeps the selected cell on its schematic.
+     - fault ``n3_source_vss``
+   * - L3
+     - A row of kind analog fails when its testbench holds a listed
+       block that has no layout, such as the wordline drivers.
+     - serious
+     - The tile, the periphery and the column each have a
+       configuration of kind analog with a testbench of their own,
+       holding only drawn blocks and PDK devices placed in the deck.
+     - signoff/tile8.toml, signoff/periphery.toml, signoff/column.toml
+   * - L4
+     - The latch and the wordline driver are slowest at ``ss_cold``,
+       not ``sf_cold``.
+     - minor
+     - The periphery repair was checked at ``ss_cold`` and ``fs_cold``
+       with mismatch, and the periphery's configuration includes both.
+     - row ``latch_open`` of signoff/periphery.toml
+   * - L5
+     - A layout fault cannot be caught through ``column_rw``, because
+       its testbench sets and reads inner nodes.
+     - minor
+     - The layout fault draws N3's source contact to the VSS rail and
+       is aimed at LVS.
+     - fault ``n3_source_drawn_to_vss`` of signoff/tile8.toml
+   * - L6
+     - The sign-off tables call every ``column_rw`` figure schematic,
+       because the wordline drivers and row loads stay schematic.
+     - minor
+     - The README names each figure's source from the configuration.
+     - the README's results table

@@ -37,9 +37,10 @@ x28 VDD VDD VSS RWL WWL VDD VSS bitcell9t
 x29 VDD VDD VSS RWL WWL VDD VSS bitcell9t
 x30 VDD VDD VSS RWL WWL VDD VSS bitcell9t
 
-* wire, 31 cells at 4 um pitch and 0.2 fF/um, resistance negligible
-cwire_rwl RWL VSS 24.8f
-cwire_wwl WWL VSS 24.8f
+* wire of 31 drawn cells, 1.60 fF (RWL) and 1.66 fF (WWL) a cell in the extracted tile
+* (signoff run signoff/tile8.toml), resistance negligible
+cwire_rwl RWL VSS 49.6f
+cwire_wwl WWL VSS 51.5f
 
 * set state, so that the operating point can't stop between the two stable states
 .ic v(x0.q)={vdd} v(x0.qb)=0
