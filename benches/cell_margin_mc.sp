@@ -269,9 +269,13 @@ while background < 2
       if t_zero - t_rwl > zero_max
         let zero_max = t_zero - t_rwl
       end
-      meas tran t_dout when v(dout)=$&half cross=1 from=$&t_open_zero
-      if t_dout - t_open_zero > latch_max
-        let latch_max = t_dout - t_open_zero
+      * DOUT moves only when the '1' before it was read
+      meas tran dout_before find v(dout) at=$&t_open_zero
+      if dout_before > half
+        meas tran t_dout when v(dout)=$&half cross=1 from=$&t_open_zero
+        if t_dout - t_open_zero > latch_max
+          let latch_max = t_dout - t_open_zero
+        end
       end
     end
   end
@@ -287,6 +291,7 @@ dc vprobe $&sweep_start $&vsup $&sweep_step
 let half = v(vpwr)[0] / 2
 meas dc trip find v(rbl) when v(rbx)=$&half cross=1
 
+echo "bit_errors = $&errors"
 if errors = 0
   let margin_one_v = one_min - trip
   let zero_slack_ns = slack_min * 1e9
@@ -299,7 +304,7 @@ if errors = 0
   echo "one_level_v = $&one_min"
   echo "trip_v = $&trip"
 else
-  echo "Error: $&errors wrong reads or writes, so no margin or slack is printed"
+  echo "$&errors wrong reads or writes, so no margin or slack is printed"
 end
 .endc
 .end

@@ -225,7 +225,7 @@ below.
        schematic no longer reaches ``column_rw``, which simulates the
        extracted column.
      - serious
-     - The fault is aimed at the project row ``cell_margin_tt``, whose
+     - The fault is aimed at the project row ``cell_read_tt``, whose
        testbench keeps the selected cell on its schematic.
      - fault ``n3_source_vss``
    * - L3
