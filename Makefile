@@ -31,7 +31,7 @@ test: unit signoff
 
 # outside CI: the whole column and the hold SNM at the crossings of the specification's ranges
 CROSSINGS := ss_hot ff_cold fs_hot sf_hot
-crossings: netlists
+crossings: netlists layout
 	@failed=""; for corner in $(CROSSINGS); do \
 	    signoff sim sweeps/crossings.toml column_rw --corner $$corner --out build/crossings/column_rw_$$corner || failed="$$failed column_rw/$$corner"; \
 	    signoff sim sweeps/crossings.toml snm_hold --corner $$corner --samples 0 --out build/crossings/snm_hold_$$corner || failed="$$failed snm_hold/$$corner"; \

@@ -25,6 +25,20 @@ Lost control vectors
    is now assigned before the first run, which places it in the
    constant plot.
 
+Circuit fault voided, not caught
+   Once the column was simulated from its layout, the N3 source fault
+   was aimed at a row on the '1' margin of ``cell_margin_mc`` at
+   ``tt``. Under the fault the testbench printed an error line and no
+   margin, and its latch-time measurement of the '0' read found no DOUT
+   edge, because the failed '1' read had left DOUT low. The sign-off
+   command counts a run that gives no value as voided, which is no
+   catch. The testbench now prints ``bit_errors`` on every run and
+   measures the latch time of the '0' read only when DOUT was high
+   before it. The fault is aimed at the project row ``cell_read_tt`` on
+   that count, and the patched cell gives 2 wrong reads
+   (``signoff sim signoff/rocky.toml cell_margin_mc --corner tt
+   --samples 0`` on a patched copy).
+
 Bitcell
 -------
 
@@ -139,8 +153,12 @@ Latch lost the '0'
 
 Periphery standby current
    At ``ff_hot``, 1.0 V the first periphery drew about 616 nA in
-   standby, twice the plan's 0.3 uA budget (see Crossings below for the
-   breakdown). A low-threshold PMOS leaks far less when it is longer
+   standby, twice the plan's 0.3 uA budget: 324 nA in the latch's output
+   pull-up (pfet_01v8_lvt 2.0/0.35, off with DOUT low), 160 nA in the
+   read buffer's pull-up (1.0/0.35, off with RBL high) and 130 nA in the
+   PMOS of the latch's input gate (``signoff sim signoff/rocky.toml
+   column_standby --corner ff_hot``, device drain currents at the end of
+   the all-0 run, schematic column). A low-threshold PMOS leaks far less when it is longer
    (1 um wide at ff, 70 C, 1.0 V: 160 nA at L = 0.35, 24 nA at 0.5,
    6.2 nA at 0.7), while a regular-threshold pfet_01v8 carries only
    0.58 uA at ``sf_cold`` and is too slow. The attempts, on scratch
@@ -218,7 +236,10 @@ Latch at 0.7 V
    the bench buffer and the latch needs about 10 ns there. The 0.7 V
    row is a stretch row at ``tt``, where every read is correct, so this
    is recorded and not fixed. A longer strobe at 0.7 V, or a stronger
-   input gate, would be the fix.
+   input gate, would be the fix. The longer pull-ups of the repaired
+   periphery leave it as it was: 8 wrong reads each at ``ss_cold`` and
+   ``fs_cold``, 0.7 V (``signoff sim signoff/rocky.toml column_rw
+   --corner C``, schematic column).
 
 Access measurement on a late DOUT
    At 0.7 V and ss, 70 C (``make crossings``) a ``column_rw`` run was
@@ -278,59 +299,56 @@ at the crossings that the sign-off corners leave out, all at 0 C or
 70 C against the opposite process skew, from the configuration
 sweeps/crossings.toml. No PDK resistor or capacitor is used in the
 column, so the crossing of passives against transistors has nothing to
-act on. The run gave:
+act on. Its last run was made on the extracted column, with the
+repaired wordline drivers and periphery:
 
 ========= ========== ============ ============ ========== ============
 Crossing  bit errors '1' margin   Read energy  SNM        0.7 V errors
           0.8 to 1 V at 0.8 V     at 0.8 V     at 0.8 V
 ========= ========== ============ ============ ========== ============
-ss, 70 C  0          262 mV       0.194 pJ     310 mV     4
-ff, 0 C   0          223 mV       0.182 pJ     316 mV     0
-fs, 70 C  0          128 mV       1.28 pJ      232 mV     4
-sf, 70 C  0          323 mV       0.179 pJ     324 mV     0
+ss, 70 C  0          295 mV       0.253 pJ     310 mV     0
+ff, 0 C   0          269 mV       0.240 pJ     316 mV     0
+fs, 70 C  0          163 mV       0.440 pJ     232 mV     0
+sf, 70 C  0          354 mV       0.238 pJ     324 mV     0
 ========= ========== ============ ============ ========== ============
 
-Every block works at 0.8, 0.9 and 1.0 V at every crossing. The '1'
-margin is lowest at fs, 70 C, because the trip point is highest there
-(0.677 V). The 0.7 V failures are the latch's, as at ``ss_cold`` and
-``fs_cold``.
+Every block works at 0.7, 0.8, 0.9 and 1.0 V at every crossing, and
+the 0.7 V latch failures of the first run at ss, 70 C and fs, 70 C are
+gone with the faster latch. The '1' margin is still lowest at fs, 70 C,
+where the trip point is highest (0.644 V). Two figures there are
+outside a limit at a supply that no row binds, and are recorded only.
+The read energy at fs, 70 C is 0.507 pJ at 0.9 V and 0.575 pJ at
+1.0 V, against the 0.5 pJ that the specification binds at 0.8 V and
+``tt``, because the wordline drivers' leakage and the charge of every
+node grow with the supply. At 0.7 V, outside the range, the '1' margin
+at fs, 70 C is 97 mV.
 
-Wordline driver leakage at fs, 70 C
-   The read energy at fs, 70 C, 0.8 V is 1.28 pJ, of which 1.13 pJ is
-   charge from VDDWL over the 54 ns read window. That is 26 uA, about
-   200 nA for each of the 128 wordline drivers, through the
-   low-threshold output pull-up that the rise at ``sf_cold`` needs. The
-   energy row binds ``tt`` only, so no row fails, and the case is
-   listed in signoff/pending. A longer pull-up (16/0.7 um leaks about
-   a third as much and rises in 4.6 ns at ``sf_cold``) is the likely
-   fix.
-
-Standby current of the periphery
-   ``signoff sim signoff/rocky.toml column_standby --corner ff_hot``
-   (1.0 V) gives 11.7 nA a bit with DOUT
-   low and 4.7 nA a bit with DOUT high. The 64 cells draw about 134 nA,
-   so the periphery takes about 616 nA with DOUT low, against 0.3 uA in
-   the plan's budget. The drain currents at the end of the all-0 run
-   (the same deck, with the devices' drain currents printed) show where
-   it goes: 324 nA in the latch's output pull-up
-   (pfet_01v8_lvt 2.0/0.35, off with DOUT low), 160 nA in the read
-   buffer's pull-up (1.0/0.35, off with RBL high) and 130 nA in the
-   PMOS of the latch's input gate. The limit of result 6 is met with
-   8.3 nA a bit to spare. Longer low-threshold PMOS, or regular-Vt PMOS
-   where speed allows, would bring the periphery inside the budget.
+The first run, on the schematic column with estimated wire loads, gave
+1.28 pJ at fs, 70 C, 0.8 V, of which 1.13 pJ was charge from VDDWL over
+the 54 ns read window, about 200 nA for each of the 128 wordline
+drivers. The repair is described under Drivers, and the case is held
+by the project rows ``energy_fs_hot`` and ``margin_one_fs_hot``.
 
 CI time
    A clean-clone run of ``.ci/run`` took 18 min 33 s on 8 cores with
-   121 min of CPU time, four times the CPU time of the same sign-off
-   run in a design session, because CI runs the stock ngspice build.
-   Most of it was ``column_rw`` (17 runs and one fault run of 1.5 to 4
-   minutes each) and the 300 runs of ``cell_margin_mc`` (9.2 s each).
-   The transient of ``column_rw`` now has 500 ps output steps in place
-   of 100 ps, which bounded the internal step. Against 100 ps the
-   figures at ``tt``, 0.8 V moved by less than 0.5 mV and 15 ps, and
-   the run took 15.1 s in place of 36.6 s in the session's build. Output
-   steps of 1 ns gave no further gain and moved the RWL delay by 40 ps.
-   In ``cell_margin_mc`` the output step does not bound the run time.
+   121 min of CPU time. Most of it was ``column_rw`` (17 runs and one
+   fault run of 1.5 to 4 minutes each) and the 300 runs of
+   ``cell_margin_mc`` (9.2 s each). The transient of ``column_rw`` now
+   has 500 ps output steps in place of 100 ps, which bounded the
+   internal step. Against 100 ps the figures at ``tt``, 0.8 V moved by
+   less than 0.5 mV and 15 ps, at 2.4 times the speed. Output steps of
+   1 ns gave no further gain and moved the RWL delay by 40 ps. In
+   ``cell_margin_mc`` the output step does not bound the run time.
+   Every CPU time in the README is measured with the ngspice that CI
+   runs, the only one on the machine.
+
    With the wider step a clean-clone run of ``.ci/run`` took 13 min 39 s
    on 8 cores with 94.6 min of CPU time, now mostly the 300 runs of
    ``cell_margin_mc``.
+
+   With the column simulated from its extraction, ``column_rw`` carries
+   about 3,000 more capacitors, and a clean-clone run of ``.ci/run``
+   with the three configurations of kind analog took 21 min 42 s on 8
+   cores with 149 min of CPU time, of which ``signoff run
+   signoff/rocky.toml`` spent 1,245 s on its rows. A run limited to 2
+   cores was not made.

@@ -6,7 +6,7 @@ Rocky-bitline is the read path of a low-voltage SRAM macro on SKY130. One read b
    RIN0..63  WIN0..63
        |        |
   +----------------------+
-  | row_drivers          |   64 RWL and 64 WWL wl_driver on VDDWL
+  | row_drivers          |   64 wl_driver (RWL), 64 wwl_driver (WWL), VDDWL
   +----------------------+
        | RWL0..63 | WWL0..63
   +----------------------+
@@ -23,36 +23,51 @@ Rocky-bitline is the read path of a low-voltage SRAM macro on SKY130. One read b
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/rocky.toml` as `.ci/run` calls it on a clean clone, on schematic transistors with estimated wire loads. Nothing is drawn or extracted yet, and the model is not built, so no figure comes from an extracted layout or from the model.
+Every figure below comes from one whole sign-off run of each configuration, as `.ci/run` calls it on a clean clone (`signoff run signoff/NAME.toml`). In signoff/rocky.toml the column is simulated from its extraction (capacitance only), while the wordline drivers, the 31 other cells of each active row and the testbenches of results 4 and 5 stay on schematic transistors, as the specification asks. The sign-off command calls a figure schematic when any block of its testbench is schematic, so the source column below is taken from the configuration. The configurations of kind analog simulate only drawn blocks and PDK devices placed in the testbench.
 
 | Result | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| 1: reads and writes of rows 0 and 63, four patterns, 0.8 V | 0 bit errors | 0 | tt, ss_cold, ff_hot, fs_cold, sf_cold | schematic |
-| 2: '1' bitline above the trip point at the latch instant, 0.8 V | at least 100 mV | 157 mV (worst) | fs_cold | schematic |
-| 3: read access time, RWL to DOUT, 0.8 V | at most 50 ns | 24.9 ns | ss_cold | schematic |
-| 4: mismatch margin, mean less four sigma of 100 samples, 0.8 V | at least 40 mV | 259 mV | ss_cold | schematic |
-| 4: the same | at least 40 mV | 165 mV | ff_hot at 0.8 V | schematic |
+| 1: reads and writes of rows 0 and 63, four patterns, 0.8 V | 0 bit errors | 0 | tt, ss_cold, ff_hot, fs_cold, sf_cold | extracted column, schematic drivers |
+| 2: '1' bitline above the trip point at the latch instant, 0.8 V | at least 100 mV | 205 mV (worst) | fs_cold | extracted column, schematic drivers |
+| 3: read access time, RWL to DOUT, 0.8 V | at most 50 ns | 25.3 ns | ss_cold | extracted column, schematic drivers |
+| 4: mismatch margin, mean less four sigma of 100 samples, 0.8 V | at least 40 mV | 298 mV | ss_cold | schematic |
+| 4: the same | at least 40 mV | 206 mV | ff_hot at 0.8 V | schematic |
 | 5: hold SNM, mean less four sigma of 100 samples | at least 60 mV | 284 mV | ss_cold | schematic |
-| 6: standby leakage a bit | at most 20 nA | 11.7 nA | ff_hot (1.0 V) | schematic |
-| 7: read energy | at most 0.5 pJ | 0.181 pJ | tt | schematic |
+| 6: standby leakage a bit | at most 20 nA | 4.00 nA | ff_hot (1.0 V) | extracted column, schematic drivers |
+| 6: the same, column alone (signoff/column.toml) | at most 20 nA | 4.02 nA | ff_hot (1.0 V) | extracted column |
+| 7: read energy | at most 0.5 pJ | 0.244 pJ | tt | extracted column, schematic drivers |
 | model access time against the transistors | at most 10 % | not built | tt | model |
-| main function at the top of the range | 0 bit errors | 0 | ff_hot (1.0 V) | schematic |
-| main function at 1.0 V and at 0.9 V | 0 bit errors | 0 | every corner | schematic |
-| time left on the weakest '0', mean less four sigma of 100 samples | at least 0 ns | 17.1 ns, 21.2 ns | ss_cold, fs_cold | schematic |
-| stretch: correct read at 0.7 V | 0 bit errors | 0 | tt | schematic |
-| stretch: access time at 1.0 V | at most 20 ns | 9.98 ns | tt | schematic |
+| main function at the top of the range | 0 bit errors | 0 | ff_hot (1.0 V) | extracted column, schematic drivers |
+| main function at 1.0 V and at 0.9 V | 0 bit errors | 0 | every corner | extracted column, schematic drivers |
+| read energy at ff, 70 C and at fs, 70 C, 0.8 V | at most 0.5 pJ | 0.321 pJ, 0.440 pJ | ff_hot, fs_cold at 70 C | extracted column, schematic drivers |
+| '1' margin at fs, 70 C, 0.8 V | at least 100 mV | 163 mV | fs_cold at 70 C | extracted column, schematic drivers |
+| time left on the weakest '0', mean less four sigma of 100 samples | at least 0 ns | 14.6 ns, 20.7 ns | ss_cold, fs_cold | schematic |
+| one schematic cell read against 63 leaking cells | 0 bit errors | 0 | tt | schematic |
+| stretch: correct read at 0.7 V | 0 bit errors | 0 | tt | extracted column, schematic drivers |
+| stretch: access time at 1.0 V | at most 20 ns | 10.2 ns | tt | extracted column, schematic drivers |
 
-The read-write testbench prints its design quantities at every corner. These are from the same run, at 0.8 V.
+The read-write testbench prints its design quantities at every corner. These are from the same run of signoff/rocky.toml, at 0.8 V, with the extracted column.
 
 | Corner | '1' margin (mV) | Access (ns) | Read energy (pJ) | Trip point (V) | '0' time from row select (ns) | RWL delay (ns) |
 |---|---|---|---|---|---|---|
-| tt | 245 | 25.0 | 0.181 | 0.568 | 5.58 | 1.51 |
-| ss_cold | 292 | 24.9 | 0.174 | 0.517 | 10.93 | 2.99 |
-| ff_hot | 195 | 25.1 | 0.528 | 0.616 | 3.15 | 0.98 |
-| fs_cold | 157 | 25.1 | 0.214 | 0.657 | 6.86 | 2.42 |
-| sf_cold | 353 | 23.9 | 0.165 | 0.455 | 7.67 | 2.68 |
+| tt | 285 | 25.4 | 0.244 | 0.534 | 7.21 | 1.41 |
+| ss_cold | 325 | 25.3 | 0.234 | 0.489 | 13.99 | 3.09 |
+| ff_hot | 230 | 25.3 | 0.321 | 0.584 | 4.07 | 0.79 |
+| fs_cold | 205 | 25.9 | 0.265 | 0.614 | 8.26 | 1.61 |
+| sf_cold | 385 | 24.2 | 0.216 | 0.430 | 11.26 | 3.16 |
+| fs_cold at 70 C | 163 | 25.8 | 0.440 | 0.644 | 6.04 | 1.34 |
 
-The read energy at ff_hot is mostly the leakage of the 128 wordline drivers on VDDWL during the read window. The row binds energy at tt only.
+The drawn blocks are signed off on their own, on their extracted netlists alone. Each configuration has zero DRC errors in the PDK's KLayout deck and in Magic's full rules, and an LVS match in Netgen.
+
+| Configuration | Row | Limit | tt | ss_cold | ff_hot | fs_cold | sf_cold |
+|---|---|---|---|---|---|---|---|
+| signoff/tile8.toml | standby leakage a bit | at most 3 nA | 0.020 nA | 0.0034 nA | 2.12 nA | | |
+| signoff/tile8.toml | RBL leakage, all-1 against all-0 (stretch) | at most 10 % | 0.03 % | 0.0003 % | 1.29 % | | |
+| signoff/periphery.toml | wrong latched values of a '1' and a '0' | 0 | 0 | 0 | 0 | 0 | 0 |
+| signoff/periphery.toml | latch opening, STROBE to DOUT | at most 5 ns | 1.83 ns | 3.39 ns | 0.61 ns | 2.75 ns | 2.41 ns |
+| signoff/column.toml | standby leakage a bit | at most 20 nA | 0.046 nA | 0.0047 nA | 4.02 nA | | |
+
+The planted faults are caught: the N3 source tied to VSS in the bitcell's schematic gives 2 wrong reads in the project row `cell_read_tt`, and the same slip drawn in the bitcell's layout fails LVS in signoff/tile8.toml.
 
 ## Ports
 
@@ -86,33 +101,73 @@ The benches take these times from benches/timing.inc. The strobe delay, the writ
 | 0.8 V | 25 ns | 5 ns | 2 ns | 20 ns | 25 ns | 30 ns |
 | 1.0 V | 10 ns | 5 ns | 2 ns | 10 ns | 10 ns | 10 ns |
 
-The strobe delay at 0.8 V and 1.0 V is set by the slow-NMOS corners, where a four-sigma weak cell still leaves more than 17 ns before the latch closes at 0.8 V. The write pulse covers the slowest cell flip at `fs_cold`, and the write pulse with the gap covers the recovery of the node written high at `sf_cold`. `column_rw` runs every corner at exactly these minimums.
+The strobe delay at 0.8 V and 1.0 V is set by the slow-NMOS corners, where a four-sigma weak cell still leaves more than 14 ns before the latch closes at 0.8 V. The write pulse covers the slowest cell flip at `fs_cold`, and the write pulse with the gap covers the recovery of the node written high at `sf_cold`. `column_rw` runs every corner at exactly these minimums.
+
+## Layout
+
+The bitcell, the tile, the periphery and the column are drawn under the PDK's logic rules by short Magic scripts in layout/, which `make layout` runs into build/layout/. The bitcell is painted by hand. Its 6T core lies in one n-diffusion strip for the four NMOS with the PMOS strip in an n-well along the top edge, and its two halves are mirror images. N2 and N3 share the X contact in one strip beside the core and are mirror images of each other, with the same contacts and gate contacts, so the extraction gives them equal junctions. RBL, WBL, WBLB, VDD and VSS run the full height on metal2, and RWL, WWL and the VSS rail run across the cell on metal1. Every bitcell carries its own n-tap and p-tap, because the sign-off command checks the latch-up rules on the bitcell alone. The tile stacks eight cells mirrored in pairs, and the column stacks eight tiles above the periphery, whose precharge lies next to row 0.
+
+| Block | Width (um) | Height (um) | Area (um2) |
+|---|---|---|---|
+| bitcell9t | 5.465 | 2.89 | 15.79 |
+| tile8 | 5.465 | 23.12 | 126.35 |
+| periphery | 5.465 | 22.79 | 124.55 |
+| column | 5.465 | 207.75 | 1135.4 |
+
+The first-cut wire loads assumed a cell of 4 um by 2.6 um. The drawn cell is wider because the read port sits beside the core, and taller because of the 1.26 um access devices and the two cross-coupling gate contacts. The extraction (`signoff run signoff/column.toml`, capacitance only) gives these wire capacitances against the estimates.
+
+| Net | Extracted | Estimate |
+|---|---|---|
+| RBL, whole column | 33.7 fF | 34.6 fF (8 tiles of 4.2 fF and a 1 fF link) |
+| RBL, one tile | 3.77 fF | 4.2 fF |
+| RWL, one cell | 1.60 fF | 0.8 fF (4 um at 0.2 fF/um) |
+| WWL, one cell | 1.66 fF | 0.8 fF |
+
+The wire of the 31 other cells of a row in benches/lib/row_load.spice and the RBL wire of `cell_margin_mc` are taken from these figures.
+
+| Bitcell | Tile | Column |
+|---|---|---|
+| ![bitcell](doc/layout_bitcell9t.png) | ![tile](doc/layout_tile8.png) | ![column](doc/layout_column.png) |
+
+The pictures are made by `make pictures` with scripts/layout_png.py from the built GDS.
 
 ## Building and testing
 
-The project needs ngspice 45, xschem with the SKY130 PDK's xschemrc under `$PDK_ROOT/sky130A`, Tcl 8.6, GNU make, and the sign-off command `signoff`. `signoff run signoff/rocky.toml` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+The project needs ngspice 45, xschem with the SKY130 PDK's xschemrc under `$PDK_ROOT/sky130A`, Magic, Netgen and KLayout with the PDK's set-up files, Tcl 8.6, GNU make, and the sign-off command `signoff`. `signoff run signoff/rocky.toml` judges every row of the specification, and the configurations of kind analog judge the drawn blocks. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+| Configuration | Kind | Holds |
+|---|---|---|
+| signoff/rocky.toml | models | every row of the specification, on the extracted column with schematic wordline drivers, row loads, mismatch and hold testbenches, and the planted circuit fault |
+| signoff/tile8.toml | analog | DRC, LVS and extraction of the bitcell and the tile, the tile's standby leakage (`tile8_leakage`), and the planted layout fault |
+| signoff/periphery.toml | analog | DRC, LVS and extraction of the periphery, a '1' and a '0' read with the latch opening within the strobe pulse (`periphery_read`) |
+| signoff/column.toml | analog | DRC, LVS and extraction of the whole column, its standby leakage without the wordline drivers (`column_leakage`) |
 
 | Command | Does |
 |---|---|
-| `make sim` | netlists the leaf cells and runs the read-write bench of the whole column at the typical corner |
-| `make test` | netlists the cells, runs the project's own tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
+| `make sim` | netlists the leaf cells, draws the column and runs the read-write testbench of the whole column at the typical corner |
+| `make layout` | draws the bitcell, tile, periphery and column into build/layout/ |
+| `make test` | netlists and draws everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
 | `make crossings` | outside CI, runs the column and the hold SNM at the crossings of the supply, temperature and process ranges that the sign-off corners leave out (results in doc/design_notes.rst) |
+| `make pictures` | redraws the layout pictures in doc/ |
 
 `.ci/run` installs the Debian packages it needs, checks for the tools above and runs `make test`.
 
-Leaf cells are xschem schematics in cells/ and are netlisted by make into build/spice/. The levels above them (tile8, periphery, column and row_drivers) are written in SPICE. The column carries estimated wire loads until it is drawn. Benches are plain ngspice decks in benches/. benches/lib/column_state.spice is generated by scripts/column_state.tcl.
+Leaf cells are xschem schematics in cells/ and are netlisted by make into build/spice/. The levels above them (tile8, periphery, column and row_drivers) are written in SPICE, and the column's netlist is the schematic that its layout is compared with. Testbenches are plain ngspice decks in benches/. benches/lib/column_state.spice is generated by scripts/column_state.tcl.
 
-CPU time of one run of each testbench at tt, measured with `/usr/bin/time ngspice -b run.sp` on the decks that `signoff sim signoff/rocky.toml BENCH --corner tt` writes. CI runs the stock ngspice 45 build, and design sessions on this machine run a faster build of the same version.
+CPU time of one run of each testbench, measured alone with `/usr/bin/time ngspice -b run.sp` (the ngspice on PATH, which CI runs) on the decks that the clean-clone sign-off run wrote. The read-write testbench takes over four times its first-cut time because the extracted column carries about 3,000 wire capacitors.
 
-| Testbench | Supply | CPU time, stock build | CPU time, session build | Runs in a whole sign-off |
+| Testbench | Configuration | Corner | CPU time | Runs in a whole sign-off |
 |---|---|---|---|---|
-| column_rw | 0.8 V | 71.2 s | 14.2 s | 17, and 1 for the planted fault |
-| column_standby | 1.0 V | 14.6 s | 3.8 s | 1 |
-| cell_margin_mc | 0.8 V | 8.0 s | 2.4 s | 300 |
-| snm_hold | 0.8 V | 0.1 s | 0.1 s | 100 |
+| column_rw | rocky | tt, 0.8 V | 327 s | 18 |
+| column_standby | rocky | ff_hot, 1.0 V | 101 s | 1 |
+| cell_margin_mc | rocky | tt, 0.8 V | 27.5 s | 301, and 1 for the planted circuit fault |
+| snm_hold | rocky | ss_cold | 0.25 s | 100 |
+| tile8_leakage | tile8 | tt | 1.5 s | 3 |
+| periphery_read | periphery | tt | 1.5 s | 5 |
+| column_leakage | column | tt | 36 s | 3 |
 
-A whole `.ci/run` on a clean clone, with an empty home folder and the stock ngspice build, took 13 min 39 s of wall time and 94 min 36 s of CPU time on 8 cores, of which `signoff run` spent 708 s on the rows and 110 s on the planted fault. Limited to 2 cores with `taskset -c 0,1`, the same run took 44 min 8 s.
+A whole `.ci/run` on a clean clone with an empty home folder took 21 min 42 s of wall time and 149 min of CPU time on 8 cores, of which `signoff run signoff/rocky.toml` spent 1,245 s on its rows. A run limited to 2 cores was not made.
 
 ## Open items
 
-Everything that is not met or not built yet is listed in signoff/pending with its reason, and `make test` prints it. The layout, the extraction, the real-number model and the datasheet are not built yet, so every figure above comes from the schematic.
+Everything that is not met or not built yet is listed in signoff/pending with its reason, and `make test` prints it. The real-number model, its comparison with the transistors, its planted fault and the datasheet are not built yet.
