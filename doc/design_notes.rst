@@ -282,6 +282,21 @@ Magic exits 0 on a script error
    half-drawn cell could pass for a built one. The make rule deletes the
    GDS first and fails when it was not written.
 
+N-well enclosure at the periphery's sides
+   The first periphery had 12 errors in Magic's full rules, because
+   p diffusion 0.135 um from a side edge lay only 0.135 um inside the
+   n-well, which must enclose it by 0.18 um. The side margin is now
+   0.18 um.
+
+Latch row wider than the column
+   After the periphery's standby repair the latch row reached
+   x = 5.41 um, past the 5.285 um that the pitch allows. The contact
+   spacing was brought to the exact rules and the strobe inverter was
+   moved beside the read buffer, with STROBEB brought down on local
+   interconnect through a gap in the middle VSS tap row. The latch row
+   now ends at 4.335 um. Every periphery device is drawn as one gate,
+   and the script stops on a finger count other than 1.
+
 Probe names on an extracted block
    The sign-off command maps literal names such as
    ``v(xtile.xcell0.q)`` in ``.ic``, ``.save`` and control lines onto
