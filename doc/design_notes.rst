@@ -297,6 +297,15 @@ Latch row wider than the column
    now ends at 4.335 um. Every periphery device is drawn as one gate,
    and the script stops on a finger count other than 1.
 
+Rebuilt column lost its periphery
+   A second ``make layout`` in the same tree drew a column 184.96 um
+   tall with 6,338 errors in Magic's full rules, while a clean build
+   gave 207.75 um and none. The scripts loaded the cell's old .mag,
+   whose subcells ``erase`` leaves in place, so the new instances were
+   placed beside the old ones and the periphery's height was read
+   wrongly. Each script now deletes its own cell's .mag before loading
+   it.
+
 Probe names on an extracted block
    The sign-off command maps literal names such as
    ``v(xtile.xcell0.q)`` in ``.ic``, ``.save`` and control lines onto

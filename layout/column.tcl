@@ -25,12 +25,9 @@ foreach name {WBL VSS WBLB VDD RBL} {
 
 # wordlines, over the tiles' own labels
 for {set row 0} {$row < 64} {incr row} {
-    set base [expr {$periphery_height + ($row / 8) * $tile_height + ($row % 8) * $cell_height}]
+    set base [expr {$periphery_height + ($row / 8) * $tile_height}]
     foreach name {RWL WWL} {
-        set y [expr {$base + $row_y($name)}]
-        if {$row % 2} {
-            set y [expr {$base + $cell_height - $row_y($name) - 0.23}]
-        }
+        set y [expr {$base + [wordline_y $name $row]}]
         rect metal1 0 $y $cell_width [expr {$y + 0.23}]
         pin $name$row metal1 0 $y $cell_width [expr {$y + 0.23}]
     }

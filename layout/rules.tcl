@@ -6,6 +6,16 @@ set cell_height 2.89
 array set column_x {WBL 0.15 VSS 1.285 WBLB 2.42 VDD 2.86 RBL 5.015}
 array set row_y {RWL 0.44 WWL 1.915}
 
+# bottom edge of a wordline in a tile, whose odd rows are mirrored
+proc wordline_y {name row} {
+    global cell_height row_y
+    set base [expr {($row % 8) * $cell_height}]
+    if {$row % 2} {
+        return [expr {$base + $cell_height - $row_y($name) - 0.23}]
+    }
+    return [expr {$base + $row_y($name)}]
+}
+
 proc grid {value} {
     return [expr {round($value * 200)}]
 }
@@ -27,9 +37,10 @@ proc start {name} {
     cd build/layout
     drc off
     snap internal
+
+    # a rebuilt cell starts empty, because load would bring back the old one's subcells and erase clears paint alone
+    file delete -force $name.mag
     load $name -force
-    select top cell
-    erase *
 }
 
 proc finish {name} {

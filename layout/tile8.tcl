@@ -20,10 +20,7 @@ foreach name {WBL VSS WBLB VDD RBL} {
 }
 for {set row 0} {$row < 8} {incr row} {
     foreach name {RWL WWL} {
-        set y [expr {$row * $cell_height + $row_y($name)}]
-        if {$row % 2} {
-            set y [expr {($row + 1) * $cell_height - $row_y($name) - 0.23}]
-        }
+        set y [wordline_y $name $row]
         rect metal1 0 $y $cell_width [expr {$y + 0.23}]
         pin $name$row metal1 0 $y $cell_width [expr {$y + 0.23}]
     }
