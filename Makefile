@@ -21,6 +21,7 @@ sim: netlists layout
 
 unit: netlists
 	tclsh tests/run.tcl
+	tclsh tests/model/run_tb.tcl build/model
 
 signoff: netlists
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -74,3 +75,7 @@ doc/layout_tile8.png: build/layout/tile8.gds scripts/layout_png.py
 
 doc/layout_column.png: build/layout/column.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@ -rd width=80 -rd height=2400
+
+# datasheet runs and plots, and the records through the model, outside CI
+include datasheet.mk
+include records.mk

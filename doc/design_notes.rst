@@ -39,6 +39,15 @@ Circuit fault voided, not caught
    (``signoff sim signoff/rocky.toml cell_margin_mc --corner tt
    --samples 0`` on a patched copy).
 
+Failure count reset by a test
+   The project's test runner kept its pass and fail counts in global
+   variables, and test bodies run at global level. The SNM test set a
+   variable named ``failed`` for its ngspice run, so a test that failed
+   in a file read before it was printed as FAIL while the summary said
+   0 failed and the runner exited 0. The counts now live in a namespace
+   of their own, the SNM test's variable was renamed, and a planted
+   failing test ahead of it makes the runner exit 1.
+
 Bitcell
 -------
 
@@ -314,6 +323,84 @@ Probe names on an extracted block
    The tile testbench writes its eight names out, and the pattern state
    of the column copies each stored value to a top-level node
    (``stateN``), which the control loop reads by a built name.
+
+Model
+-----
+
+The figures below come from ``signoff sim signoff/rocky.toml
+model_access --corner C``, which characterises the blocks, reads the
+extracted column and replays the same edges on the model.
+
+Read current switched on at the wordline's midpoint
+   The first comparison at ``tt`` gave a model '0' time (RWL to RBL at
+   the trip point) of 2.30 ns against 3.46 ns on the extracted column,
+   38 % early. The model turned the full read current on at the RWL
+   50 % point, while the cell's current builds up over the wordline's
+   rise. The characterisation now selects a '0' cell through a
+   wordline driver and its row load, and replaces its current by a step
+   of the final value that carries the same charge. The step starts
+   ``t_select`` after the RWL edge (1.19 ns at ``tt``). The error fell
+   to 0.25 % at ``tt`` and is at most 2.6 % (``ff_hot``).
+
+Lift lost on the first read
+   The first read of each replay crossed the trip point 0.15 ns early.
+   The model raised RBL at a PCHB rise only when PCHB had been low
+   before, and at time zero its previous value was unknown. Any rise to
+   1 that does not follow a 1 now applies the lift.
+
+Slow charge of a selected '1'
+   The first run at every corner gave a '1' level error of 8.7 mV at
+   ``ff_hot``, against a limit of 10 mV, with the model high. On the
+   extracted column RBL kept falling by 7 mV for 12 ns after the RWL
+   rise, as the selected cell's X node charges through N1 in a
+   subthreshold tail that is largest at 70 C and 1.0 V. The leaf
+   testbench counted that charge over 8 ns and took the current left at
+   the end as the cell's DC current. The charge is now taken on the
+   extracted column itself, from the row select to the latch instant,
+   less the leakage of the other 63 cells, and the error fell to
+   0.14 mV at ``ff_hot``.
+
+Update dropped on half a picosecond
+   The first mismatch record (``make records``, 10,000 columns at
+   ``ss_cold``) had one failing column, whose '0' read gave an unknown
+   DOUT with 15 ns of slack. The model served a pending RBX or DOUT
+   change only when the time had reached its due time less 0.5 ps, and
+   a delay that ended on exactly half a picosecond woke up 0.5 ps early
+   and was dropped for good. Each wake-up now carries its request's
+   number, and the newest request is served when its own wake-up comes.
+
+Wordline slower than the timing testbench
+   The characterisation at ``sf_cold``, 0.7 V failed in the first
+   records, because the row driver took 11 ns to raise RWL and the
+   timing testbench stopped 15 ns after the row select. The testbench
+   now runs for the strobe delay after the row select, and the read
+   current is taken as settled 8 ns plus twice the wordline delay after
+   RWL's midpoint.
+
+Read port at minimum length as the circuit fault
+   N1 drawn at the minimum length of 0.15 um was the first candidate for
+   the circuit fault that must move a model figure. On the bitcell's
+   schematic at ``tt``, 0.8 V it changed the read current by -6 % to
+   +4 % across the RBL range (scratch run of the characterisation deck
+   on a patched netlist), because the shorter channel offsets the
+   higher threshold of the pocket implants in a stack whose N2 stays at
+   0.35 um. That would not move the '0' time past the 10 % agreement
+   row. The fault placed instead is N2 drawn as the core's
+   regular-threshold nfet_01v8, which lowers the read current at the
+   trip point by 39 % at ``tt``.
+
+Inner nodes of the extracted column in a command testbench
+   A command testbench includes the netlist itself, so the sign-off
+   command does not map its probe names. The initial state of the 64
+   cells was first written with the extraction's flat names
+   (``xcol.xtile0_xcell0_q``). Under the circuit fault the run stopped
+   on an ``.ic`` syntax error, because those names come from the LVS
+   match, and with the bitcell's schematic patched the extraction kept
+   names such as ``net_0_57_23_025``. The storage nodes of each row are
+   now found from the read port's connections (N1 from RBL to X under
+   RWL, N3 from X to RWL, N2 from X to VSS), whatever the nets are
+   called. A column without devices of its own, the schematic, takes
+   the hierarchical names.
 
 Crossings
 ---------

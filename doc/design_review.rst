@@ -54,10 +54,15 @@ below.
        latch delay, so a model with its read current 2 times off still
        matches on access time.
      - serious
-     - The model is compared on the '1' level at the latch instant and
-       the '0' crossing time as well, and is characterised at every
-       corner. The model is not built yet.
-     - listed in signoff/pending (``model``)
+     - The model is characterised at every corner from the leaves, the
+       periphery and the extracted column, and is compared with the
+       extracted column on the '1' level at the latch instant and the
+       '0' time (RWL to RBL at the trip point) as well as on access
+       time. The circuit fault that the model must show is aimed at the
+       '0' time.
+     - project rows ``model_one_level``, ``model_zero_time``,
+       ``model_access_corners`` and ``model_reads``, and the fault
+       ``n2_regular_threshold`` (a '0' time 36.5 % off at ``tt``)
    * - R5
      - A '0' read of row 63 at ss, 0 C, 0.8 V with a minimum read port
        needs a 25 to 60 ns strobe and breaks the 50 ns access time.
@@ -199,16 +204,20 @@ below.
      - Trapezoidal ringing at 500 ps output steps after the PCHB and
        STROBE falls.
      - minor
-     - Numerical, under 0.5 mV on every figure. Waveform plots will
-       come from a run that does not ring.
-     - the datasheet's plots, listed in signoff/pending
+     - Numerical, under 0.5 mV on every figure. The datasheet's
+       waveforms come from ``read_waveform``, which integrates with gear
+       and a largest step of 20 ps. The rail dips by 0.75 mV after the
+       falls there, the same as with gear at 50 ps, so what is left is
+       coupling and not ringing.
+     - the datasheet's waveform plot (``make plots``)
    * - V6
      - RBL rises 14 to 18 mV above VDD at precharge release through the
        precharge device's overlap, and every '1' margin includes it.
      - minor
-     - Physical and kept. The extracted column shows it too, and the
-       model must carry it.
-     - the model, listed in signoff/pending
+     - Physical and kept. The model carries it as ``v_lift``, taken
+       from the extracted column at each corner (17 mV at ``tt`` and
+       31 mV at ``ff_hot``, 1.0 V), and the datasheet states it.
+     - project row ``model_one_level``
    * - L1
      - A longer or weaker wordline pull-up alone cannot give both the
        5 ns RWL rise at ``sf_cold`` and 0.5 pJ at fs, 70 C.
@@ -254,5 +263,6 @@ below.
      - The sign-off tables call every ``column_rw`` figure schematic,
        because the wordline drivers and row loads stay schematic.
      - minor
-     - The README names each figure's source from the configuration.
-     - the README's results table
+     - The README and the datasheet name each figure's source from the
+       configuration, and name the model where a figure comes from it.
+     - the README's results table and the datasheet

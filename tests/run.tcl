@@ -2,16 +2,18 @@
 # runs every tests/test_*.tcl; a test passes when its body returns without error
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set passed 0
-set failed 0
+# the counts live in their own namespace, because test bodies run at global level
+namespace eval count {
+    variable passed 0
+    variable failed 0
+}
 
 proc test {name body} {
-    global passed failed
     if {[catch {uplevel 1 $body} message]} {
-        incr failed
+        incr count::failed
         puts "FAIL $name: $message"
     } else {
-        incr passed
+        incr count::passed
         puts "ok   $name"
     }
 }
@@ -32,5 +34,5 @@ foreach file [lsort [glob -nocomplain [file join $root tests test_*.tcl]]] {
     source $file
 }
 
-puts "tests: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+puts "tests: $count::passed passed, $count::failed failed"
+exit [expr {$count::failed > 0}]

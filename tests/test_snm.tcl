@@ -25,9 +25,9 @@ test snm_ideal_curves_are_generated {
     file mkdir $folder
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b [file join $cases snm_ideal.sp] > ngspice.log 2>@1} message]
+    set simulation_failed [catch {exec ngspice -b [file join $cases snm_ideal.sp] > ngspice.log 2>@1} message]
     cd $here
-    if {$failed} {
+    if {$simulation_failed} {
         error "ngspice on snm_ideal.sp: $message"
     }
     foreach side {right left} {

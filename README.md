@@ -23,6 +23,8 @@ Rocky-bitline is the read path of a low-voltage SRAM macro on SKY130. One read b
 
 ## Results
 
+The datasheet, doc/datasheet.rst, gives the operation, the timing table, the electrical characteristics at every corner and against supply and temperature, the mismatch statistics, the model and its agreement with the transistors, and the conditions of use, with plots made by committed scripts.
+
 Every figure below comes from one whole sign-off run of each configuration, as `.ci/run` calls it on a clean clone (`signoff run signoff/NAME.toml`). In signoff/rocky.toml the column is simulated from its extraction (capacitance only), while the wordline drivers, the 31 other cells of each active row and the testbenches of results 4 and 5 stay on schematic transistors, as the specification asks. The sign-off command calls a figure schematic when any block of its testbench is schematic, so the source column below is taken from the configuration. The configurations of kind analog simulate only drawn blocks and PDK devices placed in the testbench.
 
 | Result | Limit | Figure | Corner | Source |
@@ -36,7 +38,11 @@ Every figure below comes from one whole sign-off run of each configuration, as `
 | 6: standby leakage a bit | at most 20 nA | 4.00 nA | ff_hot (1.0 V) | extracted column, schematic drivers |
 | 6: the same, column alone (signoff/column.toml) | at most 20 nA | 4.02 nA | ff_hot (1.0 V) | extracted column |
 | 7: read energy | at most 0.5 pJ | 0.244 pJ | tt | extracted column, schematic drivers |
-| model access time against the transistors | at most 10 % | not built | tt | model |
+| model access time against the transistors | at most 10 % | 1.6 % | tt | model against extracted column |
+| model access time, at every corner | at most 10 % | 3.3 % (worst) | ss_cold | model against extracted column |
+| model '1' level at the latch instant | within 10 mV | 0.36 mV (worst) | fs_cold | model against extracted column |
+| model '0' time, RWL to RBL at the trip point | within 10 % | 2.6 % (worst) | ff_hot (1.0 V) | model against extracted column |
+| wrong or unknown model reads | 0 | 0 | every corner | model |
 | main function at the top of the range | 0 bit errors | 0 | ff_hot (1.0 V) | extracted column, schematic drivers |
 | main function at 1.0 V and at 0.9 V | 0 bit errors | 0 | every corner | extracted column, schematic drivers |
 | read energy at ff, 70 C and at fs, 70 C, 0.8 V | at most 0.5 pJ | 0.321 pJ, 0.440 pJ | ff_hot, fs_cold at 70 C | extracted column, schematic drivers |
@@ -67,7 +73,7 @@ The drawn blocks are signed off on their own, on their extracted netlists alone.
 | signoff/periphery.toml | latch opening, STROBE to DOUT | at most 5 ns | 1.83 ns | 3.39 ns | 0.61 ns | 2.75 ns | 2.41 ns |
 | signoff/column.toml | standby leakage a bit | at most 20 nA | 0.046 nA | 0.0047 nA | 4.02 nA | | |
 
-The planted faults are caught: the N3 source tied to VSS in the bitcell's schematic gives 2 wrong reads in the project row `cell_read_tt`, and the same slip drawn in the bitcell's layout fails LVS in signoff/tile8.toml.
+The planted faults are caught: the N3 source tied to VSS in the bitcell's schematic gives 2 wrong reads in the project row `cell_read_tt`, N2 placed as a regular-threshold device in the bitcell's schematic puts the model's '0' time 36.5 % off the extracted column's in the project row `model_zero_time_tt`, and the N3 slip drawn in the bitcell's layout fails LVS in signoff/tile8.toml.
 
 ## Ports
 
@@ -133,11 +139,11 @@ The pictures are made by `make pictures` with scripts/layout_png.py from the bui
 
 ## Building and testing
 
-The project needs ngspice 45, xschem with the SKY130 PDK's xschemrc under `$PDK_ROOT/sky130A`, Magic, Netgen and KLayout with the PDK's set-up files, Tcl 8.6, GNU make, and the sign-off command `signoff`. `signoff run signoff/rocky.toml` judges every row of the specification, and the configurations of kind analog judge the drawn blocks. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+The project needs ngspice 45, xschem with the SKY130 PDK's xschemrc under `$PDK_ROOT/sky130A`, Magic, Netgen and KLayout with the PDK's set-up files, Icarus Verilog (iverilog and vvp) for the model, Tcl 8.6, GNU make, and the sign-off command `signoff`. The plots outside CI need gnuplot (the Debian package gnuplot-nox). `signoff run signoff/rocky.toml` judges every row of the specification, and the configurations of kind analog judge the drawn blocks. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 | Configuration | Kind | Holds |
 |---|---|---|
-| signoff/rocky.toml | models | every row of the specification, on the extracted column with schematic wordline drivers, row loads, mismatch and hold testbenches, and the planted circuit fault |
+| signoff/rocky.toml | models | every row of the specification, on the extracted column with schematic wordline drivers, row loads, mismatch and hold testbenches, the model's agreement with the extracted column (`model_access`), and the two planted circuit faults |
 | signoff/tile8.toml | analog | DRC, LVS and extraction of the bitcell and the tile, the tile's standby leakage (`tile8_leakage`), and the planted layout fault |
 | signoff/periphery.toml | analog | DRC, LVS and extraction of the periphery, a '1' and a '0' read with the latch opening within the strobe pulse (`periphery_read`) |
 | signoff/column.toml | analog | DRC, LVS and extraction of the whole column, its standby leakage without the wordline drivers (`column_leakage`) |
@@ -149,12 +155,14 @@ The project needs ngspice 45, xschem with the SKY130 PDK's xschemrc under `$PDK_
 | `make test` | netlists and draws everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
 | `make crossings` | outside CI, runs the column and the hold SNM at the crossings of the supply, temperature and process ranges that the sign-off corners leave out (results in doc/design_notes.rst) |
 | `make pictures` | redraws the layout pictures in doc/ |
+| `make plots` | outside CI, runs the datasheet's testbenches into build/datasheet/ and redraws the datasheet's plots in doc/ with gnuplot |
+| `make records` | outside CI, runs the long records through the model and writes them to doc/records/ |
 
-`.ci/run` installs the Debian packages it needs, checks for the tools above and runs `make test`.
+`.ci/run` installs the Debian packages it needs, checks for the tools above and runs `make test`, which also runs the model's self-checking testbench in Icarus (`tclsh tests/model/run_tb.tcl build/model`).
 
-Leaf cells are xschem schematics in cells/ and are netlisted by make into build/spice/. The levels above them (tile8, periphery, column and row_drivers) are written in SPICE, and the column's netlist is the schematic that its layout is compared with. Testbenches are plain ngspice decks in benches/. benches/lib/column_state.spice is generated by scripts/column_state.tcl.
+Leaf cells are xschem schematics in cells/ and are netlisted by make into build/spice/. The levels above them (tile8, periphery, column and row_drivers) are written in SPICE, and the column's netlist is the schematic that its layout is compared with. Testbenches are plain ngspice decks in benches/. benches/lib/column_state.spice is generated by scripts/column_state.tcl. The real-number model is model/rocky_column.sv. Its testbench in the sign-off, `model_access`, is a command (scripts/model_access.tcl) that runs the decks in benches/model_access/ through ngspice at the run's corner, writes the model's parameter file, reads the extracted column, and replays the same edges on the model in Icarus.
 
-CPU time of one run of each testbench, measured alone with `/usr/bin/time ngspice -b run.sp` (the ngspice on PATH, which CI runs) on the decks that the clean-clone sign-off run wrote. The read-write testbench takes over four times its first-cut time because the extracted column carries about 3,000 wire capacitors.
+CPU time of one run of each testbench, measured alone with `/usr/bin/time ngspice -b run.sp` (the ngspice on PATH, which CI runs) on the decks that the clean-clone sign-off run wrote, and for `model_access` with `/usr/bin/time tclsh scripts/model_access.tcl` in the environment that the sign-off command gives it. The read-write testbench takes over four times its first-cut time because the extracted column carries about 3,000 wire capacitors.
 
 | Testbench | Configuration | Corner | CPU time | Runs in a whole sign-off |
 |---|---|---|---|---|
@@ -162,6 +170,7 @@ CPU time of one run of each testbench, measured alone with `/usr/bin/time ngspic
 | column_standby | rocky | ff_hot, 1.0 V | 101 s | 1 |
 | cell_margin_mc | rocky | tt, 0.8 V | 27.5 s | 301, and 1 for the planted circuit fault |
 | snm_hold | rocky | ss_cold | 0.25 s | 100 |
+| model_access (command, ngspice and Icarus) | rocky | tt, 0.8 V | 249 s | 5, and 1 for the planted circuit fault |
 | tile8_leakage | tile8 | tt | 1.5 s | 3 |
 | periphery_read | periphery | tt | 1.5 s | 5 |
 | column_leakage | column | tt | 36 s | 3 |
@@ -170,4 +179,9 @@ A whole `.ci/run` on a clean clone with an empty home folder took 21 min 42 s of
 
 ## Open items
 
-Everything that is not met or not built yet is listed in signoff/pending with its reason, and `make test` prints it. The real-number model, its comparison with the transistors, its planted fault and the datasheet are not built yet.
+Everything that is not met or not built yet is listed in signoff/pending with its reason, and `make test` prints it. The list is empty: every row of the specification and every project row is met, and the model, its comparison with the transistors, both circuit faults, the layout fault and the datasheet are built.
+
+These are known and recorded, and bind no row:
+- At 0.7 V, below the supply range, the latch does not open within the 5 ns strobe pulse at `ss_cold` and `fs_cold`, so those reads fail (doc/design_notes.rst and doc/records/records.rst). The stretch read at 0.7 V is held at `tt` only, where it passes.
+- The read energy at fs, 70 C is 0.507 pJ at 0.9 V and 0.575 pJ at 1.0 V, where no row binds it (doc/design_notes.rst, Crossings).
+- A CI run limited to 2 cores has not been made.
