@@ -498,6 +498,43 @@ factor.
    column and on the model (``make plots``, from ``signoff sim
    signoff/rocky.toml model_access --corner C``).
 
+Records through the model
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make records`` runs the model far longer than CI can, characterising
+it at each corner and supply. Its results, the commands that made them
+and its failures are in doc/records/records.rst.
+
+From 0.75 V to 1.0 V the model reads every bit right at every corner.
+Its least '1' margin is 174 mV (``fs_cold``, 0.75 V) and its least '0'
+slack, from RBX switching to the latch instant, is 10.8 ns
+(``ss_cold``, 1.0 V). At 0.7 V the latch does not open within the 5 ns
+strobe pulse at ``ss_cold`` and ``fs_cold``, so those points cannot be
+characterised, while ``tt``, ``ff_hot`` and ``sf_cold`` read right.
+
+.. figure:: plot_records_supply.png
+
+   Access time, '1' margin and '0' slack against supply at every
+   corner, from the model (``make records``).
+
+At 0.8 V a '0' is still latched right with a strobe delay of 10 ns at
+every corner but ``ss_cold``, which needs 12.5 ns, and the '1' margin
+moves by under 0.4 mV from 10 ns to 40 ns.
+
+.. figure:: plot_records_strobe.png
+
+   '1' margin and '0' slack against the strobe delay at 0.8 V, from the
+   model (``make records``).
+
+A mismatch estimate of the whole column through the model draws
+10,000 columns at ``ss_cold`` and at ``ff_hot``, 0.8 V, each with 64
+read-current and leakage factors and one trip offset from the spreads
+of 100 transistor samples of the leaves (read current 6.2 % and 4.1 %
+relative sigma, trip point 5.1 mV and 5.0 mV sigma). No column fails
+at either corner, which bounds the failure rate below 0.037 % at 95 %
+confidence. The worst columns keep 15.0 ns of '0' slack at ``ss_cold``
+and 212 mV of '1' margin at ``ff_hot``.
+
 Drawn area
 ----------
 

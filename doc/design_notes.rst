@@ -372,10 +372,12 @@ Update dropped on half a picosecond
 Wordline slower than the timing testbench
    The characterisation at ``sf_cold``, 0.7 V failed in the first
    records, because the row driver took 11 ns to raise RWL and the
-   timing testbench stopped 15 ns after the row select. The testbench
-   now runs for the strobe delay after the row select, and the read
-   current is taken as settled 8 ns plus twice the wordline delay after
-   RWL's midpoint.
+   timing testbench stopped 15 ns after the row select. The read
+   current is now taken as settled 8 ns plus twice the wordline delay
+   after RWL's midpoint. A first repair ran the testbench for the
+   strobe delay after the row select, which stopped short of that point
+   at 1.0 V, where the strobe delay is 10 ns, and four corners failed
+   there in the second records. The testbench now runs 10 ns longer.
 
 Read port at minimum length as the circuit fault
    N1 drawn at the minimum length of 0.15 um was the first candidate for
@@ -463,3 +465,8 @@ CI time
    cores with 149 min of CPU time, of which ``signoff run
    signoff/rocky.toml`` spent 1,245 s on its rows. A run limited to 2
    cores was not made.
+
+   The model's comparison adds five runs of ``model_access`` of about
+   250 s each and one fault run. A clean-clone run of ``.ci/run`` took
+   33 min 9 s on 8 cores with 177 min of CPU time, with ``make
+   records`` running on 3 cores beside it.

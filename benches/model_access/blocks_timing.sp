@@ -19,8 +19,8 @@ vbench vpwr_bench 0 {vdd}
 .param t_rise = {t_strobe2 + tstrobe + 5n}
 .param t_high = {t_rise + vdd / ramp_rise}
 .param t_select = {t_high + 5n}
-* the strobe delay leaves room for the slowest wordline rise, 11 ns at sf_cold and 0.7 V
-.param tstop = {t_select + tstb}
+* the strobe delay and 10 ns more leave room for the slowest wordline rise, 11 ns at sf_cold and 0.7 V
+.param tstop = {t_select + tstb + 10n}
 .csparam tstop = {tstop}
 .csparam write_pulse = {twrite}
 

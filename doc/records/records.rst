@@ -10,7 +10,7 @@ rises ``trelease`` after PCHB is released, RWL follows the row driver's
 characterised delay ``t_wordline`` later, STROBE rises ``tSTB`` after
 the row select and falls ``tstrobe`` later, the row select falls 1 ns
 after that and PCHB falls 1 ns later for ``tprecharge``. The records
-are made once with ``make -f records.mk records`` from a built tree
+are made once with ``make records`` from a built tree
 (``make netlists layout``), and the tables and plots below are the
 output of that one run.
 
@@ -40,7 +40,7 @@ tt        60.7   42.7   25.1   21.3   17.6   13.8   10.1
 ss_cold   failed 41.8   24.5   20.9   17.3   13.7   10.0
 ff_hot    60.5   42.8   25.2   21.4   17.6   13.9   10.1
 fs_cold   failed 43.6   25.6   21.6   17.7   13.9   10.1
-sf_cold   failed 39.7   23.8   20.7   17.3   13.7   10.1
+sf_cold   53.6   39.7   23.8   20.7   17.3   13.7   10.1
 ========= ====== ====== ====== ====== ====== ====== ======
 
 '1' margin, RBL above the trip point at the latch instant (mV):
@@ -52,7 +52,7 @@ tt        227    256    285    314    344    374    404
 ss_cold   failed 298    326    354    382    411    440
 ff_hot    166    197    230    261    292    324    356
 fs_cold   failed 174    205    235    266    297    328
-sf_cold   failed 357    385    413    441    470    500
+sf_cold   329    357    385    413    441    470    500
 ========= ====== ====== ====== ====== ====== ====== ======
 
 '0' slack, RBX switching to the latch instant (ns):
@@ -60,11 +60,11 @@ sf_cold   failed 357    385    413    441    470    500
 ========= ====== ====== ====== ====== ====== ====== ======
 Corner    0.7 V  0.75 V 0.8 V  0.85 V 0.9 V  0.95 V 1.0 V
 ========= ====== ====== ====== ====== ====== ====== ======
-tt        50.8   37.9   23.1   21.0   18.3   15.3   12.1
-ss_cold   failed 26.3   16.6   17.0   15.7   13.5   10.8
+tt        50.7   37.9   23.1   21.0   18.3   15.3   12.1
+ss_cold   failed 26.2   16.5   17.0   15.7   13.5   10.8
 ff_hot    58.6   42.6   26.1   23.0   19.8   16.4   12.9
 fs_cold   failed 35.7   22.2   20.6   18.2   15.3   12.1
-sf_cold   failed 30.6   19.2   19.0   17.2   14.7   11.8
+sf_cold   32.5   29.8   19.2   18.9   17.2   14.7   11.8
 ========= ====== ====== ====== ====== ====== ====== ======
 
 Access follows the strobe delay of the table, less the row driver's
@@ -78,7 +78,7 @@ speeds up by more.
 
 .. image:: ../plot_records_supply.png
 
-Three runs at 0.7 V failed in the characterisation, so the model was
+Two runs at 0.7 V failed in the characterisation, so the model was
 never run there.
 
 ========= ================================================================
@@ -87,17 +87,13 @@ Corner    Reason
 ss_cold   DOUT never rises in the latch timing testbench. The strobe pulse
           of 5 ns, through the bench buffer, does not open the latch.
 fs_cold   The same as ``ss_cold``.
-sf_cold   The row driver takes 11 ns from the row select to RWL, and the
-          timing testbench stops 15 ns after the row select, before the
-          selected '0' cell's current has settled.
 ========= ================================================================
 
-At ``ss_cold`` and ``fs_cold`` this is a failure of the circuit on the
-0.7 V schedule, since the latch cannot capture within the strobe
-pulse. At ``sf_cold`` it is a limit of the characterisation testbench,
-and the column's behaviour at that point is not known from these
-records. The specification's range starts at 0.8 V, and the stretch
-read at 0.7 V is held at ``tt`` only, where the run passed.
+This is a failure of the circuit on the 0.7 V schedule, since the latch
+cannot capture within the strobe pulse. The specification's range
+starts at 0.8 V, and the stretch read at 0.7 V is held at ``tt`` only,
+where the run passed. At ``sf_cold``, 0.7 V the row driver takes 11 ns
+to raise RWL, and the column still reads right with 32.5 ns of slack.
 
 Strobe delay
 ------------
@@ -109,15 +105,15 @@ same eight bits with the strobe delay swept from 10 ns to 40 ns in
 ========= ============================ =============================== ============================
 Corner    '0' reads right from (ns)    '1' reads right up to (ns)      '0' slack at 10 ns (ns)
 ========= ============================ =============================== ============================
-tt        10                           40                              8.09
-ss_cold   12.5                         40                              1.56
+tt        10                           40                              8.08
+ss_cold   12.5                         40                              1.55
 ff_hot    10                           40                              11.06
 fs_cold   10                           40                              7.16
-sf_cold   10                           40                              4.20
+sf_cold   10                           40                              4.17
 ========= ============================ =============================== ============================
 
 Only the '0' side fails inside the sweep, at ``ss_cold`` with a 10 ns
-strobe delay. RBX switches 1.56 ns before the latch instant there,
+strobe delay. RBX switches 1.55 ns before the latch instant there,
 which is less than the latch's own delay of 2.53 ns, so the four '0'
 reads latch an unknown DOUT. The '1' margin drops by at most 0.34 mV
 (``ff_hot``) from 10 ns to 40 ns, because the leakage of 63 cells moves
@@ -168,27 +164,21 @@ on a '1' margin below zero. The yield interval is the exact binomial
 =============================== ==================== ==================
 Figure (10,000 columns)         ss_cold              ff_hot
 =============================== ==================== ==================
-failing columns                 1                    0
-yield                           99.990 %             100 %
-yield, 95 % interval            99.944 to 99.9997 %  99.963 to 100 %
-worst '0' slack                 15.01 ns             25.73 ns
-'0' slack, mean and sigma       15.83 ns, 0.150 ns   25.93 ns, 0.044 ns
+failing columns                 0                    0
+yield                           100 %                100 %
+yield, 95 % interval            99.963 to 100 %      99.963 to 100 %
+worst '0' slack                 15.00 ns             25.73 ns
+'0' slack, mean and sigma       15.82 ns, 0.150 ns   25.93 ns, 0.044 ns
 worst '1' margin                307 mV               212 mV
 '1' margin, mean and sigma      326 mV, 5.1 mV       230 mV, 5.0 mV
 =============================== ==================== ==================
 
-The one failing column at ``ss_cold`` (column 4878, weakest read
-factor 0.860) is a fault of the model's event timing and not of the
-column. RBL fell to 0 V, but RBX never switched, so DOUT kept the '1'
-of the read before. The worst '0' slack above is taken over the other
-9,999 columns.
-A rerun of the same plan with a probe in a scratch copy of the model
-showed the cause. The read buffer's delay ran out at 548176.9405 ns,
-exactly half a time step of 1 ps past a step, and the wake-up rounded
-to 548176.940 ns failed the model's check of its due time, whose
-tolerance is also 0.5 ps, so the request was never served. The latch
-uses the same check, so a DOUT change can be lost in the same way.
-It was the only such loss in the 9,758 reads up to that column.
+No column fails at either corner, so 10,000 columns bound the failure
+rate below 0.037 % at 95 % confidence, and the worst columns keep
+15 ns of '0' slack and 212 mV of '1' margin. The first run of this
+record had one failing column at ``ss_cold``, a fault of the model's
+event timing that dropped an RBX change, which is described in the
+design notes.
 
 The median read current at ``ss_cold`` lies 2.6 % below the model's
 nominal read current at the trip point (7.12 uA), and the median
@@ -201,7 +191,7 @@ Commands and files
 ------------------
 
 =============================== =================================================================================== ===================================
-Record                          Command (in ``make -f records.mk records``)                                         Tables
+Record                          Command (in ``make records``)                                         Tables
 =============================== =================================================================================== ===================================
 supply sweep                    ``signoff sim sweeps/records.toml model_supply --corner tt,ss_cold,ff_hot,fs_cold,  supply.dat, supply.failed
                                 sf_cold --at vdd=0.7,0.75,0.8,0.85,0.9,0.95,1.0 -j 3``
@@ -223,20 +213,21 @@ The number of columns and the seed of the Monte Carlo are entries of
 CPU time
 --------
 
-Measured on 8 cores with at most 3 simulations at a time. A bench's
-own time counts its characterisation and every ngspice and Icarus run
-it started.
+Measured on 8 cores with at most 3 simulations at a time, while a
+clean-clone CI run shared the machine for the first 20 minutes. A
+bench's own time counts its characterisation and every ngspice and
+Icarus run it started.
 
 =============================== ====== ================ =============================
 Record                          Runs   CPU time         Per run
 =============================== ====== ================ =============================
-supply sweep                    35     2,066 s          44 s to 101 s, 32 completed
-strobe sweep                    5      303 s            54 s to 66 s
-leaf spreads and sign-off work  200    about 340 s      under 2 s
-column Monte Carlo              2      1,914 s          999 s at ss_cold, 914 s at ff_hot
-whole ``make`` run                     4,743 s          33 min of wall time
+supply sweep                    35     1,970 s          41 s to 78 s, 33 completed
+strobe sweep                    5      216 s            42 s to 44 s
+leaf spreads                    200    not measured     under 2 s
+column Monte Carlo              2      1,728 s          940 s at ss_cold, 788 s at ff_hot
+whole ``make records`` run                              38 min of wall time
 =============================== ====== ================ =============================
 
 A characterisation takes about a minute. The Monte Carlo reads the
-model at about 45 ms a read, so 10,000 columns take about 15 minutes
-of one core beyond the characterisation.
+model at 39 ms to 47 ms a read, two reads a column, so 10,000 columns
+take 13 to 16 minutes of one core beyond the characterisation.

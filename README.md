@@ -175,7 +175,7 @@ CPU time of one run of each testbench, measured alone with `/usr/bin/time ngspic
 | periphery_read | periphery | tt | 1.5 s | 5 |
 | column_leakage | column | tt | 36 s | 3 |
 
-A whole `.ci/run` on a clean clone with an empty home folder took 21 min 42 s of wall time and 149 min of CPU time on 8 cores, of which `signoff run signoff/rocky.toml` spent 1,245 s on its rows. A run limited to 2 cores was not made.
+A whole `.ci/run` on a clean clone with an empty home folder took 33 min 9 s of wall time and 177 min of CPU time on 8 cores, while `make records` ran beside it on 3 of them. Without the model, a run on an otherwise idle machine had taken 21 min 42 s. A run limited to 2 cores was not made.
 
 ## Open items
 
