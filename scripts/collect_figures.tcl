@@ -5,51 +5,14 @@
 #        tclsh scripts/collect_figures.tcl model TABLE FOLDER...
 # each FOLDER is the --out folder of one signoff sim run
 
+source [file join [file dirname [info script]] model_lib.tcl]
+
 namespace eval collect {
     variable supply_figures {access_ns energy_pj margin_one_v t_zero_ns}
     variable wave_figures {one_level_v rbl_lift_zero_mv rbl_lift_one_mv zero_ns access_ns rail_undershoot_mv max_step_ps}
     variable wave_signals {v(rbl) v(xcol.xperiphery.rbx) v(dout) v(strobe) v(rwl63) v(pchb)}
     variable patterns 3
     variable model_figures {one_level_v model_one_level_v trip_v zero_time_ns model_zero_time_ns access_ns model_access_ns}
-}
-
-proc collect::slurp {path what} {
-    if {![file isfile $path]} {
-        error "no $what $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc collect::number {text} {
-    if {![string is double -strict $text] || [string match -nocase *nan* $text] || [string match -nocase *inf* $text]} {
-        return 0
-    }
-    return 1
-}
-
-# figures printed as "name = value", of the names asked for only
-# each must be printed at most once and as a plain number, because ngspice also prints
-# measure results in that form with more words after the value
-proc collect::read_figures {path names} {
-    set figures [dict create]
-    set number 0
-    foreach line [split [slurp $path log] "\n"] {
-        incr number
-        if {![regexp {^\s*([A-Za-z_]\w*)} $line -> name] || $name ni $names} {
-            continue
-        }
-        if {![regexp {^\s*\w+\s*=\s*(\S+)\s*$} $line -> value] || ![number $value]} {
-            error "$path:$number: garbled figure line '$line'"
-        }
-        if {[dict exists $figures $name]} {
-            error "$path:$number: $name printed twice"
-        }
-        dict set figures $name $value
-    }
-    return $figures
 }
 
 # supply and temperature of one run, from the header that signoff writes into its deck
@@ -61,7 +24,7 @@ proc collect::conditions {folder} {
     }
     set vdd {}
     set temp {}
-    foreach line [split [slurp $deck deck] "\n"] {
+    foreach line [split [read_text $deck deck] "\n"] {
         if {[regexp {^\.temp\s+(\S+)\s*$} $line -> value]} {
             lappend temp $value
         } elseif {[regexp {^\.param\s+vdd\s*=\s*(\S+)\s*$} $line -> value]} {
@@ -72,7 +35,7 @@ proc collect::conditions {folder} {
         if {[llength $values] == 0} {
             error "$deck: no $name"
         }
-        if {[llength [lsort -unique -real $values]] != 1 || ![number [lindex $values 0]]} {
+        if {[llength [lsort -unique -real $values]] != 1 || ![is_number [lindex $values 0]]} {
             error "$deck: $name given as '$values'"
         }
     }
@@ -103,7 +66,7 @@ proc collect::runs {folders bench} {
 
 # a run whose gate figure is above 0 prints no figures and stays a failed point
 proc collect::gated {path gate names} {
-    set figures [read_figures $path [concat $gate $names]]
+    set figures [printed_figures [read_text $path log] [concat $gate $names] $path]
     if {![dict exists $figures $gate]} {
         error "$path: no $gate"
     }
@@ -257,37 +220,33 @@ proc collect::model {table folders} {
 # a wrdata file with wr_singlescale and wr_vecnames: a header of names, then time and one column a vector
 proc collect::read_waveform {path} {
     variable wave_signals
-    set lines [split [string trim [slurp $path waveform]] "\n"]
+    set columns [read_columns $path]
     set expected [concat time $wave_signals]
 
     # signoff writes the extracted column's inner nets with _ for the hierarchy below xcol
-    set header [lmap name [lindex $lines 0] {string map {_ .} $name}]
+    set header [lmap name [dict keys $columns] {string map {_ .} $name}]
     if {$header ne $expected} {
-        error "$path: header '[lindex $lines 0]', expected '$expected'"
+        error "$path: header '[dict keys $columns]', expected '$expected'"
     }
 
-    set rows {}
+    set times [dict get $columns time]
     set previous -inf
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[llength $line] != [llength $expected]} {
-            error "$path:$number: [llength $line] fields, expected [llength $expected]"
-        }
-        foreach value $line {
-            if {![number $value]} {
-                error "$path:$number: '$value' is not a number"
-            }
-        }
-        set time [lindex $line 0]
+    foreach time $times {
         if {$time <= $previous} {
-            error "$path:$number: time does not rise"
+            error "$path: time does not rise at $time s"
         }
         set previous $time
-        lappend rows [list [format %.6g [expr {$time * 1e9}]] {*}[lrange $line 1 end]]
     }
-    if {[llength $rows] < 100} {
-        error "$path: only [llength $rows] points"
+    if {[llength $times] < 100} {
+        error "$path: only [llength $times] points"
+    }
+    set rows {}
+    for {set index 0} {$index < [llength $times]} {incr index} {
+        set row [list [format %.6g [expr {[lindex $times $index] * 1e9}]]]
+        foreach name [lrange [dict keys $columns] 1 end] {
+            lappend row [lindex [dict get $columns $name] $index]
+        }
+        lappend rows $row
     }
     return $rows
 }

@@ -101,7 +101,18 @@ proc extracted_cells {netlist {rows 64}} {
     return $cells
 }
 
-# initial state of the 64 cells, rows 0 and 63 fixed and the others set by the parameter background
+# the stored bit of a row in the compared reads: row 0 holds 1, row 63 holds 0, the others the background
+proc bit_of {row background} {
+    if {$row == 0} {
+        return 1
+    }
+    if {$row == 63} {
+        return 0
+    }
+    return $background
+}
+
+# initial state of the 64 cells, the background given by the deck's parameter of that name
 proc write_state {path netlist} {
     set cells [extracted_cells $netlist]
     set channel [open $path w]
@@ -116,11 +127,7 @@ proc write_state {path netlist} {
             set q "${node}.q"
             set qb "${node}.qb"
         }
-        switch $row {
-            0 {set value 1}
-            63 {set value 0}
-            default {set value background}
-        }
+        set value [bit_of $row background]
         puts $channel ".ic v($q) = {vdd * $value} v($qb) = {vdd * (1 - $value)}"
     }
     close $channel

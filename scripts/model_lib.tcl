@@ -5,6 +5,39 @@ proc is_number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
+# the whole text of a file that must be there
+proc read_text {path {what file}} {
+    if {![file isfile $path]} {
+        error "no $what $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# figures printed as "name = value", of the names asked for only
+# ngspice's own measure lines share that form, so a line that starts with a name asked for must be
+# exactly that name and a plain number, and each name may be printed once
+proc printed_figures {text names source} {
+    set figures [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![regexp {^\s*([A-Za-z_]\w*)} $line -> name] || $name ni $names} {
+            continue
+        }
+        if {![regexp {^\s*\w+\s*=\s*(\S+)\s*$} $line -> value] || ![is_number $value]} {
+            error "$source:$number: garbled figure line '$line'"
+        }
+        if {[dict exists $figures $name]} {
+            error "$source:$number: $name printed twice"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
 # columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames
 proc read_columns {path} {
     if {![file exists $path]} {

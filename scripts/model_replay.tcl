@@ -1,16 +1,6 @@
 # the column's reads on transistors and on the model, in a common form
 
-source [file join [file dirname [info script]] model_lib.tcl]
-
-proc bit_of {row background} {
-    if {$row == 0} {
-        return 1
-    }
-    if {$row == 63} {
-        return 0
-    }
-    return $background
-}
+source [file join [file dirname [info script]] model_characterise.tcl]
 
 # edges of a transistor run as the model's stimulus
 proc write_stimulus {path waves vdd background} {

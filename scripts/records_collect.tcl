@@ -40,7 +40,7 @@ proc records::collect::reason {path} {
     if {![file isfile $path]} {
         return "no log"
     }
-    set lines [lmap line [split [records::slurp $path] \n] {string trim $line}]
+    set lines [lmap line [split [read_text $path] \n] {string trim $line}]
     set lines [lsearch -all -inline -not -exact $lines ""]
     if {[llength $lines] == 0} {
         return "empty log"
@@ -53,7 +53,7 @@ proc records::collect::run_figures {path names gate vdd} {
     if {![file isfile $path]} {
         return {}
     }
-    set figures [records::figures [records::slurp $path] [concat vdd_v $names] $path]
+    set figures [printed_figures [read_text $path] [concat vdd_v $names] $path]
     if {![dict exists $figures $gate]} {
         return {}
     }
@@ -261,7 +261,7 @@ proc records::collect::run_figures_plain {path names} {
     if {![file isfile $path]} {
         return {}
     }
-    return [records::figures [records::slurp $path] $names $path]
+    return [printed_figures [read_text $path] $names $path]
 }
 
 proc records::collect::yield {table out} {

@@ -8,41 +8,10 @@ namespace eval records {
     variable read_fields {index row expected got before rwl open latch dout rbx rbl trip}
 }
 
-# figures printed as "name = value", of the names asked for only
-# ngspice's own measure lines share that form, so a name asked for must be printed once, as a plain number
-proc records::figures {text names {source log}} {
-    set figures [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {![regexp {^\s*([A-Za-z_]\w*)\s*=} $line -> name] || $name ni $names} {
-            continue
-        }
-        if {![regexp {^\s*\w+\s*=\s*(\S+)\s*$} $line -> value] || ![is_number $value]} {
-            error "$source line $number: garbled figure line '$line'"
-        }
-        if {[dict exists $figures $name]} {
-            error "$source line $number: $name printed twice"
-        }
-        dict set figures $name $value
-    }
-    return $figures
-}
-
-proc records::slurp {path} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # schedule times in seconds, from the log of benches/records/schedule.sp
 proc records::parse_schedule {text} {
     variable schedule_names
-    set times [figures $text $schedule_names schedule]
+    set times [printed_figures $text $schedule_names schedule]
     foreach name $schedule_names {
         if {![dict exists $times $name]} {
             error "schedule: no $name"
@@ -73,7 +42,7 @@ proc records::schedule {folder vdd} {
     cd $folder
     set failed [catch {exec ngspice -b $deck > $log 2>@1}]
     cd $previous
-    set text [slurp $log]
+    set text [read_text $log]
     if {$failed || [regexp -line {^\s*Error} $text]} {
         error "ngspice failed on the schedule, see $log"
     }
@@ -226,7 +195,7 @@ proc records::run_plan {binary params plan log} {
     if {[catch {exec vvp -n $binary +params=$params +plan=$plan > $log 2>@1}]} {
         error "the model run stopped, see $log"
     }
-    return [parse_reads [slurp $log]]
+    return [parse_reads [read_text $log]]
 }
 
 # environment of a command bench, characterisation and schedule at its corner and supply
@@ -250,7 +219,7 @@ proc records::setup {bench} {
 
 # a table of whitespace-separated columns under a header line "# name name ...", as a list of dicts
 proc records::read_table {path} {
-    set lines [split [string trim [slurp $path]] \n]
+    set lines [split [string trim [read_text $path]] \n]
     set header [lindex $lines 0]
     if {[lindex $header 0] ne "#" || [llength $header] < 2} {
         error "$path: no header of column names"
@@ -326,7 +295,7 @@ proc records::cpu_seconds {stat} {
 }
 
 proc records::cpu_used {} {
-    return [cpu_seconds [slurp /proc/[pid]/stat]]
+    return [cpu_seconds [read_text /proc/[pid]/stat]]
 }
 
 # statistics

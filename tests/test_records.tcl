@@ -6,7 +6,7 @@ file delete -force $records_scratch
 
 proc records_case {name} {
     global records_cases
-    return [records::slurp [file join $records_cases $name]]
+    return [read_text [file join $records_cases $name]]
 }
 
 # one read as the testbench prints it, times in ns
