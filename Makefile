@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := bitcell9t precharge write_driver read_buffer latch wl_driver wwl_driver
+LEAVES := bitcell9t precharge write_driver write_assist read_buffer latch wl_driver wwl_driver
 NETLISTS := $(LEAVES:%=build/spice/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

@@ -31,13 +31,14 @@ xdrive_strobe strobe_in strobe vpwr_bench 0 drive
 xdrive_rin0 rin0_in rin0 vpwr_bench 0 drive
 xdrive_we 0 we vpwr_bench 0 drive
 xdrive_d 0 d vpwr_bench 0 drive
+xdrive_wa 0 wa vpwr_bench 0 drive
 
 * the read that sets the latch raises row 0 from a bench buffer, every other wordline is tied low
 xdrive_rwl0 rin0 rwl0 vpwr_bench 0 drive
 
 xcol rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb we d strobe dout rbl vpwr 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb we d wa strobe dout rbl vpwr 0
 + column
 
 xdout_load dout dout_next vpwr_bench 0 drive

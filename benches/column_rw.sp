@@ -58,6 +58,15 @@ vwe we_in 0 pwl(0 0
 + {t8} 0 {t8 + tedge} {vdd} {t8 + twe} {vdd} {t8 + twe + tedge} 0
 + {t10} 0 {t10 + tedge} {vdd} {t10 + twe} {vdd} {t10 + twe + tedge} 0)
 
+* write assist, low from 0.8 V up
+vwa wa_in 0 pwl(0 0
++ {t1 + tassist} 0 {t1 + tassist + tedge} {vdd * assist} {t1 + twe} {vdd * assist} {t1 + twe + tedge} 0
++ {t2 + tassist} 0 {t2 + tassist + tedge} {vdd * assist} {t2 + twe} {vdd * assist} {t2 + twe + tedge} 0
++ {t5 + tassist} 0 {t5 + tassist + tedge} {vdd * assist} {t5 + twe} {vdd * assist} {t5 + twe + tedge} 0
++ {t7 + tassist} 0 {t7 + tassist + tedge} {vdd * assist} {t7 + twe} {vdd * assist} {t7 + twe + tedge} 0
++ {t8 + tassist} 0 {t8 + tassist + tedge} {vdd * assist} {t8 + twe} {vdd * assist} {t8 + twe + tedge} 0
++ {t10 + tassist} 0 {t10 + tassist + tedge} {vdd * assist} {t10 + twe} {vdd * assist} {t10 + twe + tedge} 0)
+
 .param tw0 = 1n
 .param tw1 = {1n + twrite}
 vwin0 win0_in 0 pwl(0 0
@@ -94,6 +103,7 @@ vstrobe strobe_in 0 pwl(0 0
 * bench buffers
 xdrive_d d_in d vpwr_bench 0 drive
 xdrive_we we_in we vpwr_bench 0 drive
+xdrive_wa wa_in wa vpwr_bench 0 drive
 xdrive_pchb pchb_in pchb vpwr_bench 0 drive
 xdrive_strobe strobe_in strobe vpwr_bench 0 drive
 xdrive_rin0 rin0_in rin0 vpwr_bench 0 drive

@@ -35,6 +35,7 @@ xdrive_pchb pchb_in pchb vpwr_bench 0 drive
 xdrive_strobe strobe_in strobe vpwr_bench 0 drive
 xdrive_we 0 we vpwr_bench 0 drive
 xdrive_d 0 d vpwr_bench 0 drive
+xdrive_wa 0 wa vpwr_bench 0 drive
 cwbl wbl 0 60f
 cwblb wblb 0 60f
 
@@ -44,7 +45,7 @@ vrbl rbl_source 0 pwl(0 {vdd} {t_select2} {vdd} {t_select2 + tfall} 0 {t_close2}
 rrbl rbl_source rbl 5k
 crbl rbl 0 70f
 
-xper pchb we d strobe rbl wbl wblb dout vpwr 0 periphery
+xper pchb we d wa strobe rbl wbl wblb dout vpwr 0 periphery
 
 * data output load: next stage and 20 fF of global data line
 xdout_load dout dout_next vpwr_bench 0 drive

@@ -38,6 +38,7 @@ xdrive_strobe strobe_in strobe vpwr_bench 0 drive
 xdrive_rin63 rin63_in rin63 vpwr_bench 0 drive
 xdrive_we 0 we vpwr_bench 0 drive
 xdrive_d 0 d vpwr_bench 0 drive
+xdrive_wa 0 wa vpwr_bench 0 drive
 
 * row drivers, idle row selects tied low
 xrows 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -64,7 +65,7 @@ xcol rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 r
 + wwl16 wwl17 wwl18 wwl19 wwl20 wwl21 wwl22 wwl23 wwl24 wwl25 wwl26 wwl27 wwl28 wwl29 wwl30 wwl31
 + wwl32 wwl33 wwl34 wwl35 wwl36 wwl37 wwl38 wwl39 wwl40 wwl41 wwl42 wwl43 wwl44 wwl45 wwl46 wwl47
 + wwl48 wwl49 wwl50 wwl51 wwl52 wwl53 wwl54 wwl55 wwl56 wwl57 wwl58 wwl59 wwl60 wwl61 wwl62 wwl63
-+ pchb we d strobe dout rbl vpwr 0 column
++ pchb we d wa strobe dout rbl vpwr 0 column
 
 * data output load: next stage and 20 fF of global data line
 xdout_load dout dout_next vpwr_bench 0 drive

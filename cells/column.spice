@@ -9,9 +9,9 @@
 + WWL18 WWL19 WWL20 WWL21 WWL22 WWL23 WWL24 WWL25 WWL26 WWL27 WWL28 WWL29 WWL30 WWL31 WWL32 WWL33
 + WWL34 WWL35 WWL36 WWL37 WWL38 WWL39 WWL40 WWL41 WWL42 WWL43 WWL44 WWL45 WWL46 WWL47 WWL48 WWL49
 + WWL50 WWL51 WWL52 WWL53 WWL54 WWL55 WWL56 WWL57 WWL58 WWL59 WWL60 WWL61 WWL62 WWL63 PCHB WE D
-+ STROBE DOUT RBL VDD VSS
++ WA STROBE DOUT RBL VDD VSS
 
-xperiphery PCHB WE D STROBE RBL WBL WBLB DOUT VDD VSS periphery
+xperiphery PCHB WE D WA STROBE RBL WBL WBLB DOUT VDD VSS periphery
 
 * tile k holds rows 8k to 8k+7
 xtile0 RBL WBL WBLB RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6

@@ -18,6 +18,7 @@ T {series with MNBLE, same size} 640 188 0 0 0.15 0.15 {}
 T {same as MPBLE} 940 -112 0 0 0.15 0.15 {}
 T {same as MNBLE} 940 88 0 0 0.15 0.15 {}
 T {same as MNBLD} 940 188 0 0 0.15 0.15 {}
+T {sources on VSSW, which the assist kicks below VSS, bodies on VSS} 640 248 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MPDATA
 W=1.5
 L=0.35
@@ -144,7 +145,7 @@ C {lab_pin.sym} 620 130 0 1 {name=l27 lab=PD_BL}
 C {lab_pin.sym} 620 100 0 1 {name=l28 lab=VSS}
 C {lab_pin.sym} 620 170 0 1 {name=l29 lab=PD_BL}
 C {lab_pin.sym} 580 200 0 0 {name=l30 lab=DB}
-C {lab_pin.sym} 620 230 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 620 230 0 1 {name=l31 lab=VSSW}
 C {lab_pin.sym} 620 200 0 1 {name=l32 lab=VSS}
 C {lab_pin.sym} 920 -230 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 920 -170 0 1 {name=l34 lab=PU_BLB}
@@ -160,11 +161,12 @@ C {lab_pin.sym} 920 130 0 1 {name=l43 lab=PD_BLB}
 C {lab_pin.sym} 920 100 0 1 {name=l44 lab=VSS}
 C {lab_pin.sym} 920 170 0 1 {name=l45 lab=PD_BLB}
 C {lab_pin.sym} 880 200 0 0 {name=l46 lab=D}
-C {lab_pin.sym} 920 230 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 920 230 0 1 {name=l47 lab=VSSW}
 C {lab_pin.sym} 920 200 0 1 {name=l48 lab=VSS}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=WE}
 C {ipin.sym} -400 -370 0 0 {name=p2 lab=D}
 C {iopin.sym} -400 -340 0 0 {name=p3 lab=WBL}
 C {iopin.sym} -400 -310 0 0 {name=p4 lab=WBLB}
-C {iopin.sym} -400 -280 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -400 -250 0 0 {name=p6 lab=VSS}
+C {iopin.sym} -400 -280 0 0 {name=p7 lab=VSSW}
+C {iopin.sym} -400 -250 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -400 -220 0 0 {name=p6 lab=VSS}

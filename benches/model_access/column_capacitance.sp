@@ -29,6 +29,7 @@ xdrive_rin rin_in rin vpwr_bench 0 drive
 xdrive_strobe 0 strobe vpwr_bench 0 drive
 xdrive_we 0 we vpwr_bench 0 drive
 xdrive_d 0 d vpwr_bench 0 drive
+xdrive_wa 0 wa vpwr_bench 0 drive
 
 * row 0 through its driver and the other 31 cells of its row, every other wordline low
 xdriver rin rwl0 vpwr 0 wl_driver
@@ -38,7 +39,7 @@ xcol rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ pchb we d strobe dout rbl vpwr 0 column
++ pchb we d wa strobe dout rbl vpwr 0 column
 
 * data output load: next stage and 20 fF of global data line
 xdout_load dout dout_next vpwr_bench 0 drive

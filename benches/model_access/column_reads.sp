@@ -41,6 +41,7 @@ vstrobe strobe_in 0 pwl(0 0
 
 * bench buffers
 xdrive_d 0 d vpwr_bench 0 drive
+xdrive_wa 0 wa vpwr_bench 0 drive
 xdrive_we 0 we vpwr_bench 0 drive
 xdrive_pchb pchb_in pchb vpwr_bench 0 drive
 xdrive_strobe strobe_in strobe vpwr_bench 0 drive
