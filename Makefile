@@ -63,7 +63,7 @@ build/layout/tile8.gds: build/layout/bitcell9t.gds
 build/layout/column.gds: build/layout/tile8.gds build/layout/periphery.gds
 
 # pictures of the drawn blocks for the documents, committed with this rule as their source
-PICTURES := doc/layout_bitcell9t.png doc/layout_tile8.png doc/layout_column.png
+PICTURES := doc/layout_bitcell9t.png doc/layout_tile8.png doc/layout_periphery.png doc/layout_column.png
 .PHONY: pictures
 pictures: $(PICTURES)
 
@@ -72,6 +72,9 @@ doc/layout_bitcell9t.png: build/layout/bitcell9t.gds scripts/layout_png.py
 
 doc/layout_tile8.png: build/layout/tile8.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@ -rd width=240 -rd height=1000
+
+doc/layout_periphery.png: build/layout/periphery.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@ -rd width=240 -rd height=1340
 
 doc/layout_column.png: build/layout/column.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@ -rd width=80 -rd height=2400

@@ -20,7 +20,8 @@ vbench vpwr_bench 0 {vdd}
 .param ts0 = {tr0 + tstb}
 .param ts1 = {ts0 + tstrobe}
 .param tp1 = {tr1 + 1n}
-.param tsettle = {tp1 + 150n}
+* the column current at ss_cold, about 0.3 nA, settles within 5 % only some 300 ns after the read
+.param tsettle = {tp1 + 500n}
 .param twindow = 50n
 vpchb pchb_in 0 pwl(0 0 {t1} 0 {t1 + tedge} {vdd} {tp1} {vdd} {tp1 + tedge} 0)
 vrin0 rin0_in 0 pwl(0 0 {tr0} 0 {tr0 + tedge} {vdd} {tr1} {vdd} {tr1 + tedge} 0)

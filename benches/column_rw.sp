@@ -17,7 +17,7 @@ vwordline vpwr_wl 0 {vdd}
 vbench vpwr_bench 0 {vdd}
 
 * operation schedule
-* write: D and WE at the start, row select 1 ns later for twrite, WE held 3 ns past the row select,
+* write: D and WE at the start, row select 1 ns later for twrite, WE held twehold past the row select,
 * and the next row select tgap after this one falls
 * read: PCHB released, row select trelease later, strobe tstb after the row select
 * the two reads of ops 3 and 4 follow each other, so the second one starts after tprecharge alone
@@ -49,7 +49,7 @@ vd d_in 0 pwl(0 0
 + {t8} {vdd * value0} {t8 + tedge} {vdd * (1 - value63)}
 + {t10} {vdd * (1 - value63)} {t10 + tedge} {vdd * value63})
 
-.param twe = {1n + twrite + 3n}
+.param twe = {1n + twrite + twehold}
 vwe we_in 0 pwl(0 0
 + {t1} 0 {t1 + tedge} {vdd} {t1 + twe} {vdd} {t1 + twe + tedge} 0
 + {t2} 0 {t2 + tedge} {vdd} {t2 + twe} {vdd} {t2 + twe + tedge} 0

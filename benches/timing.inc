@@ -17,10 +17,14 @@
 * write wordline pulse and the gap from its fall to the next row select
 * at sf_cold the node written high reaches only VDD - Vt through the access device and the slow pull-up finishes it,
 * so twrite + tgap must cover that recovery or the next '0' read sees N2 only partly on
-.param twrite = {supply_table(100n, 60n, 25n, 10n)}
+.param twrite = {supply_table(150n, 80n, 25n, 10n)}
 .param tgap = {supply_table(60n, 40n, 30n, 10n)}
 
 * write assist, asserted below 0.8 V from tassist after WE until WE falls
-* tassist lets the driver settle the low write bitline before the footer opens
+* tassist lets the driver settle the low write bitline at fs_cold before the footer opens, because
+* charge left on it when the footer turns off is shared into the kick
 .param assist = {vdd < 0.8 ? 1 : 0}
-.param tassist = {supply_table(10n, 5n, 5n, 5n)}
+.param tassist = {supply_table(50n, 20n, 5n, 5n)}
+
+* WE and WA fall twehold after the write select, once WWL is down at ss_cold
+.param twehold = {supply_table(20n, 8n, 3n, 3n)}

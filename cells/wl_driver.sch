@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {lvt for the rise at sf_cold, L=1 cuts its leakage at fs, 70 C to 24 nA from 180 nA at 12/0.5} 340 -160 0 0 0.15 0.15 {}
-T {lvt, nfet_01v8 is nearly off at fs_cold} 340 140 0 0 0.15 0.15 {}
-T {lvt, wide for the large gate of MP2, so RWL falls in under 3 ns at ss_cold} 40 -160 0 0 0.15 0.15 {}
-T {lvt and wide, so MID falls fast under the long pull-up's gate at ss_cold} 40 140 0 0 0.15 0.15 {}
-T {nmos lift from the row select, carries the start of the rise at sf_cold and leaks under 2 nA at ff, 70 C} 640 140 0 0 0.15 0.15 {}
+T {native header on the row select, cuts MP2 off when idle} 340 -360 0 0 0.15 0.15 {}
+T {lvt at the shortest length, sized for the 0.6 V rise at ss_cold and sf_cold} 340 -160 0 0 0.15 0.15 {}
+T {lvt, L=0.35 is 3.5 times as strong as L=0.15 at ss_cold, 0.6 V, small to spare the rise} 340 140 0 0 0.15 0.15 {}
+T {lvt, small to spare the row select} 40 -160 0 0 0.15 0.15 {}
+T {lvt, L=0.35 for the 0.6 V rise at ss_cold} 40 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MP1
 W=4.0
 L=0.35
@@ -18,32 +18,32 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MN1
-W=4.0
-L=0.15
+W=6.0
+L=0.35
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 300 -300 0 0 {name=MNH
+W=6.0
+L=0.5
+nf=1
+mult=1
+model=nfet_03v3_nvt
+spiceprefix=X
+}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -100 0 0 {name=MP2
-W=16.0
-L=1.0
+W=14.0
+L=0.35
 nf=2
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=MN2
-W=2.0
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=MNA
-W=8.0
-L=0.15
+W=3.0
+L=0.35
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -57,7 +57,11 @@ C {lab_pin.sym} 20 70 0 1 {name=l5 lab=MID}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=IN}
 C {lab_pin.sym} 20 130 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 100 0 1 {name=l8 lab=VSS}
-C {lab_pin.sym} 320 -130 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 320 -330 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 280 -300 0 0 {name=l22 lab=IN}
+C {lab_pin.sym} 320 -270 0 1 {name=l23 lab=A}
+C {lab_pin.sym} 320 -300 0 1 {name=l24 lab=VSS}
+C {lab_pin.sym} 320 -130 0 1 {name=l9 lab=A}
 C {lab_pin.sym} 320 -70 0 1 {name=l10 lab=OUT}
 C {lab_pin.sym} 280 -100 0 0 {name=l11 lab=MID}
 C {lab_pin.sym} 320 -100 0 1 {name=l12 lab=VDD}
@@ -65,10 +69,6 @@ C {lab_pin.sym} 320 70 0 1 {name=l13 lab=OUT}
 C {lab_pin.sym} 280 100 0 0 {name=l14 lab=MID}
 C {lab_pin.sym} 320 130 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 320 100 0 1 {name=l16 lab=VSS}
-C {lab_pin.sym} 620 70 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 580 100 0 0 {name=l18 lab=IN}
-C {lab_pin.sym} 620 130 0 1 {name=l19 lab=OUT}
-C {lab_pin.sym} 620 100 0 1 {name=l20 lab=VSS}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=IN}
 C {opin.sym} -400 -270 0 0 {name=p2 lab=OUT}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=VDD}

@@ -7,47 +7,15 @@ E {}
 T {footer control} -40 -260 0 0 0.3 0.3 {}
 T {kick delay and plate driver} 260 -260 0 0 0.3 0.3 {}
 T {footer and kick capacitor} 860 -260 0 0 0.3 0.3 {}
-T {lvt, turns the footer off within 2 ns at ss_cold, 0.6 V} 40 -140 0 0 0.15 0.15 {}
-T {lvt, pulls the footer gate down} 40 140 0 0 0.15 0.15 {}
-T {second stage of the kick delay} 340 -140 0 0 0.15 0.15 {}
-T {second stage of the kick delay} 340 140 0 0 0.15 0.15 {}
-T {holds the plate at VDD between writes} 640 -140 0 0 0.15 0.15 {}
-T {lvt, pulls the plate down to kick VSSW below VSS} 640 140 0 0 0.15 0.15 {}
-T {regular Vt and wide, so a 0.8 V write loses little to it and its leakage at sf, 70 C holds the kick} 940 140 0 0 0.15 0.15 {}
-T {mim, near a third of the write bitline with its junctions} 940 -140 0 0 0.15 0.15 {}
+T {lvt, turns the footer back on as WA falls} 40 -140 0 0 0.15 0.15 {}
+T {lvt 6/0.35 for the footer gate, below 0.15 V in 10 ns at fs_cold, 0.6 V} 40 140 0 0 0.15 0.15 {}
+T {lvt, narrow and long, sets the kick delay and leaks little in standby} 340 -140 0 0 0.15 0.15 {}
+T {lvt, returns WAD low and the plate high as WA falls} 340 140 0 0 0.15 0.15 {}
+T {lvt, restores the plate after the write and holds it in standby} 640 -140 0 0 0.15 0.15 {}
+T {lvt 2/0.35, plate down in about 15 ns at fs_cold and ss_cold, 0.6 V} 640 140 0 0 0.15 0.15 {}
+T {lvt at L 0.5, 14 um keeps its n diffusion within the latch-up distance of the taps, regular Vt needs ten times the width at 0.6 V for the same leakage per current, 0.3 % of the slack at 0.8 V} 940 140 0 0 0.15 0.15 {}
+T {mim 3.9 x 6.4, narrow enough for the column pitch, kicks the low bitline 110 to 175 mV at 0.6 V} 940 -140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MPWA
-W=1.0
-L=0.35
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MNWA
-W=0.5
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -100 0 0 {name=MPDL
-W=1.0
-L=0.35
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=MNDL
-W=0.5
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=MPK
 W=2.0
 L=0.35
 nf=1
@@ -55,26 +23,58 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=MNK
-W=1.0
-L=0.15
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MNWA
+W=6.0
+L=0.35
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MNF
-W=4.0
-L=0.15
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -100 0 0 {name=MPDL
+W=0.5
+L=0.45
 nf=1
 mult=1
-model=nfet_01v8
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=MNDL
+W=1.0
+L=0.35
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=MPK
+W=1.0
+L=0.35
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=MNK
+W=2.0
+L=0.35
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=MNF
+W=14.0
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -100 0 0 {name=CK
 model=cap_mim_m3_1
-W=5.0
-L=3.0
+W=3.9
+L=6.4
 MF=1
 spiceprefix=X
 }

@@ -7,10 +7,10 @@ E {}
 T {data and enable inverters} -40 -260 0 0 0.3 0.3 {}
 T {tri-state inverters} 560 -320 0 0 0.3 0.3 {}
 T {lvt pull-up, L at the lvt minimum} 40 -112 0 0 0.15 0.15 {}
-T {lvt, nfet_01v8 is nearly off at fs_cold} 40 88 0 0 0.15 0.15 {}
-T {restores the '1' side at sf_cold} 640 -212 0 0 0.15 0.15 {}
-T {enable next to the output} 640 -112 0 0 0.15 0.15 {}
-T {lvt series pair, holds WBL low against the access current at fs_cold} 640 88 0 0 0.15 0.15 {}
+T {lvt at L 0.35, four times the current of L 0.15 at fs_cold, 0.6 V} 40 88 0 0 0.15 0.15 {}
+T {lvt at L 0.5, leaks an eighth of L 0.35 into a kicked WBL at fs, 70 C} 640 -212 0 0 0.15 0.15 {}
+T {enable next to the output, L 0.35, on while the kick is held, so MPBLD alone sets the leak} 640 -112 0 0 0.15 0.15 {}
+T {lvt pair at L 0.35, settles WBL before the kick at 0.6 V, wider only loads the kick} 640 88 0 0 0.15 0.15 {}
 T {same as the WBL stack} 940 -212 0 0 0.15 0.15 {}
 T {same as the data inverter} 340 -112 0 0 0.15 0.15 {}
 T {same as the data inverter} 340 88 0 0 0.15 0.15 {}
@@ -28,8 +28,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MNDATA
-W=0.75
-L=0.15
+W=1.5
+L=0.35
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -44,23 +44,23 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=MNEN
-W=0.75
-L=0.15
+W=1.5
+L=0.35
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=MPBLD
-W=3.0
-L=0.35
+W=4.0
+L=0.5
 nf=1
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=MPBLE
-W=3.0
+W=4.0
 L=0.35
 nf=1
 mult=1
@@ -68,31 +68,31 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=MNBLE
-W=3.0
-L=0.15
+W=8.0
+L=0.35
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=MNBLD
-W=3.0
-L=0.15
+W=8.0
+L=0.35
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -200 0 0 {name=MPBLBD
-W=3.0
-L=0.35
+W=4.0
+L=0.5
 nf=1
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -100 0 0 {name=MPBLBE
-W=3.0
+W=4.0
 L=0.35
 nf=1
 mult=1
@@ -100,16 +100,16 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=MNBLBE
-W=3.0
-L=0.15
+W=8.0
+L=0.35
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 200 0 0 {name=MNBLBD
-W=3.0
-L=0.15
+W=8.0
+L=0.35
 nf=1
 mult=1
 model=nfet_01v8_lvt

@@ -404,6 +404,133 @@ Inner nodes of the extracted column in a command testbench
    called. A column without devices of its own, the schematic, takes
    the hierarchical names.
 
+Low-voltage write path
+----------------------
+
+The supply floor moves to 0.6 V in a low-voltage mode. Below threshold
+the kit's short nfet_01v8_lvt is weakest: at ``ss_cold``, 0.6 V a
+0.15 um device carries 0.23 uA a micrometre of width, a 0.35 um one
+0.87 uA, and nfet_01v8 at 0.15 um only 0.065 uA (scratch DC testbench,
+Vgs = Vds = 0.6 V). pfet_01v8_lvt behaves the usual way, 2.2 uA at
+0.35 um against 0.21 uA at 1.0 um. Every new or changed NMOS of the
+write path is therefore an lvt device of 0.35 um or longer.
+
+Choice of write assist
+   A negative write bitline was chosen. It needs no second supply, acts
+   on the written column alone and leaves the hold margin of the
+   unselected cells nearly untouched: with the kicked bitline held
+   200 mV below VSS the hold margin at fs, 70 C, 0.6 V is 107.7 mV mean
+   with a 11.5 mV sigma against 108.1 mV and 11.5 mV without the kick
+   (``signoff sim signoff/rocky.toml cell_disturb`` and ``snm_hold``
+   ``--corner fs_cold --at vdd=0.6 --at temp=70 --samples 100
+   --schematic``). A collapse of the cell supply was rejected because
+   the hold SNM of the 63 unselected cells at fs, 70 C, 0.6 V already
+   leaves only 62 mV at four sigma, with no room for a lower supply. A
+   write wordline above VDD needs a second supply.
+
+Bench buffer at 0.6 V
+   The bench buffer (lvt 2/0.35 and 1/0.15, then 6/0.35 and 3/0.15) did
+   not pass a 5 ns pulse at ``ss_cold``, 0.6 V, because its 0.15 um
+   NMOS carry almost nothing there. It is now lvt 16/0.35 and 16/0.35,
+   then 16/0.35 and 24/0.35. Into 60 fF at ``ss_cold``, 0.6 V it delays
+   3.4 ns, its edges take about 2 ns and a 5 ns pulse leaves 5.1 ns
+   wide (scratch testbench). At 0.8 V its edges are faster than before.
+
+Wordline drivers at 0.6 V
+   For the lvt PMOS the on-current at 0.6 V, ``sf_cold`` is only 17 to
+   27 times its off-current at fs, 70 C, 0.8 V at any length from 1 um
+   to 4 um, so a plain pull-up sized for a 15 ns rise at 0.6 V would
+   cost about 0.4 pJ a read in leakage at 0.8 V. A stack of two PMOS
+   behaves like one device of twice the length. Each driver now puts a
+   native header (nfet_03v3_nvt, gate on the row select) between VDDWL
+   and a short lvt pull-up. When the row is idle the node between them
+   settles 0.13 V to 0.3 V below VDDWL, which puts the pull-up's gate
+   above its source, and when the row is selected the header passes the
+   full supply. The NMOS lift of the read driver is gone. The header
+   stays at 0.5 um, because its model steps by two times in current at
+   the bin edge of 0.6 um. Figures from a scratch testbench (driver, its
+   32-cell row, the former bench buffer), from the input's 50 % to the
+   output's 50 %:
+
+   ===== ================================================ ============== ============== ========== ==========
+   Try   Change                                           RWL rise       WWL rise       RWL fall   RWL idle
+                                                          ss/sf_cold     ss/sf_cold     ss_cold    ff, 70 C
+   ===== ================================================ ============== ============== ========== ==========
+   0     16/1.0 and 12/1.5 pull-ups, NMOS lift            49.9/52.7 ns   101.7/83.0 ns  74.7 ns    7.2 nA
+   1     header 4/0.5, pull-up 8/0.35                     21.9/11.9 ns   19.3/8.9 ns    28.2 ns    10.2 nA
+   2     header 16/0.5, pull-up 10/0.35, NMOS at 0.35 um  14.5/9.8 ns    13.2/7.8 ns    20.4 ns    23.4 nA
+   3     pull-up 5 um to 6 um                             16.6-18.1 ns   14.5-15.5 ns   19-21 ns   12-16 nA
+   4     RWL header 6, pull-up 14; WWL header 4,          14.2/8.1 ns    13.9/7.6 ns    21.8 ns    16.6 nA
+         pull-up 10 (kept)
+   ===== ================================================ ============== ============== ========== ==========
+
+   The fall at ``ss_cold``, 0.6 V was aimed at 3 ns and three attempts
+   reached 16.5 ns at best, because the former bench buffer needed
+   9.9 ns to bring the row select from 50 % to 10 % there. WE and WA
+   therefore fall ``twehold`` after the write select, 20 ns at 0.6 V,
+   8 ns at 0.7 V and 3 ns as before from 0.8 V up. At 0.8 V the drivers
+   draw about 73 nA from VDDWL at fs, 70 C, against 2.1 uA before, and
+   ``signoff sim signoff/rocky.toml column_rw --corner fs_cold --at
+   vdd=0.8 --at temp=70`` (extracted column) gave 0.331 pJ in place of
+   0.440 pJ. At 0.6 V the idle leakage is no lower than before at every
+   corner (16.6 nA a read driver at ff, 70 C), so the read energy at
+   0.6 V will need a further change.
+
+First cut of the assist
+   The first cut (lvt 3/0.15 pull-down pairs over an nfet_01v8 4/0.15
+   footer, WA 10 ns after WE) failed every write at ``tt``, 0.6 V, and
+   on the extracted column at ``tt``, 0.7 V, where the column had
+   written right without an assist, 13 bits were wrong
+   (``signoff sim signoff/rocky.toml column_rw --corner tt``). The
+   pull-down carried about 1.7 uA, so WA turned the footer off while
+   the low bitline was still near 0.5 V, and its charge lifted VSSW to
+   0.19 V instead of kicking it below VSS. The pull-down pairs are now
+   lvt 8/0.35, the footer lvt 14/0.5, and WA rises ``tassist`` after
+   WE, 50 ns at 0.6 V and 20 ns at 0.7 V, after the low bitline has
+   settled at ``fs_cold`` (``settle_ns`` of ``cell_write_mc`` at most
+   28.5 ns in 100 samples).
+
+Kick drained by leakage
+   With the pull-down pairs at 8/0.35 and the pull-ups at 3/0.35, the
+   off pull-up of the low side leaked about 0.5 uA into the kicked
+   bitline at fs, 70 C and drove it 264 mV above VSS by the end of the
+   pulse (scratch run of ``cell_write_mc``). The data pull-ups MPBLD and
+   MPBLBD are now 4/0.5, which leak an eighth as much. The enable
+   pull-ups stay at 0.35 um, because they are on while the kick is held.
+   At fs, 70 C, 0.6 V the kick is 113 mV and 32 mV are left at the end
+   of the pulse. At ``ff_hot`` and sf, 70 C only about 1 mV is left,
+   because the flipped cell's own pull-down drains the kick through its
+   access device once the write is done (7.5 ns and 5.9 ns after WWL).
+
+Kick timing
+   A scratch run with WA 10 ns after WE gave a kick of only 8 mV at
+   ``fs_cold``, because the bitline had not settled. With a plate
+   delay of pfet_01v8_lvt 1/1.0 the kick finished 73 ns after WA at
+   ``sf_cold``, and MPDL is now 0.5/0.45, narrow and long, so the plate
+   falls after the footer is off at every corner but within 44 ns.
+
+Periphery layout
+   The footer and the 8 um pull-down pairs are drawn as single tall
+   strips, and the periphery grew from 22.79 um to 46.665 um. A 16 um
+   footer put the far end of its n diffusion more than 15 um from the
+   nearest substrate tap (LU.2), so it is 14 um. The longer data
+   pull-ups and the plate delay pushed the p diffusion of two rows past
+   the n-well's margin at the right edge, so the enable pull-ups are
+   0.35 um long and MPDL 0.45 um. The capacitor is 3.9 um by 6.4 um,
+   about 50 fF, because the bottom plates of neighbouring columns must
+   keep 1.2 um apart, which leaves 3.985 um across. VSSW lies on the
+   top plate, which couples less to the substrate. The extraction of
+   the first-cut assist gave VSSW 4.5 fF of wire and PLATE 6.6 fF
+   (``signoff run signoff/column.toml``, capacitance only).
+
+Standby current settling at ss_cold
+   With the assist in the periphery, ``column_leakage`` at ``ss_cold``
+   printed no figure, because the column current of about 0.3 nA moved
+   by 15 % between the two 50 ns windows after 150 ns of settling. With
+   600 ns it settles within 1 %, and the testbench now waits 500 ns
+   after the read. The row binds at ``ff_hot``, where the current is
+   four orders of magnitude larger.
+
 Crossings
 ---------
 

@@ -6,9 +6,10 @@ had only the specification and the plan. They worked concrete cases
 through it by hand and from the PDK's model files, without simulation.
 A second reading of the plan added the cases S1 to S3, a reading of the
 schematic first cut added V1 to V6, and a reading of the plan of the
-drawn column added L1 to L6. Each finding,
-its severity, the fix and the test or run that covers it are listed
-below.
+drawn column added L1 to L6. A reading of the drawn column and the
+model added X5, and a reading of the plan of the low-voltage mode added
+M1, M2 and M6. Each finding, its severity, the fix and the test or run
+that covers it are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -266,3 +267,51 @@ below.
      - The README and the datasheet name each figure's source from the
        configuration, and name the model where a figure comes from it.
      - the README's results table and the datasheet
+   * - X5
+     - The wordline drivers are too slow at 0.6 V and 0 C. The write
+       wordline with its 32-cell row reached half of VDD 69 ns after its
+       input at ``fs_cold`` and more than 120 ns at ``ss_cold``, through
+       a pfet_01v8_lvt 12/1.5 pull-up made long for leakage.
+     - serious
+     - Each driver now has a native header (nfet_03v3_nvt, gate on the
+       row select) above a short lvt pull-up, so the idle pull-up is cut
+       off and the selected one is short. The rise at 0.6 V is 14.2 ns
+       (RWL) and 13.9 ns (WWL) at ``ss_cold`` and 8.1 ns and 7.6 ns at
+       ``sf_cold``, and the read energy at fs, 70 C, 0.8 V fell from
+       0.440 pJ to 0.331 pJ.
+     - rows ``write_0v6``, ``write_0v6_hot``, ``energy_fs_hot``,
+       ``energy_ff_hot_0v8`` and ``function``
+   * - M1
+     - An unchanged write driver cancels a negative write bitline,
+       because its pull-down is still on when the kick comes and
+       conducts in reverse.
+     - serious
+     - The pull-down stacks of the write driver end on VSSW, which the
+       footer of write_assist (nfet_01v8_lvt 14/0.5) connects to VSS.
+       WA turns the footer off before the plate falls, VSSW carries no
+       substrate tap and crosses the VSS rail through a gap in its taps,
+       and the kick of 115 to 179 mV holds to the end of the pulse at
+       every corner.
+     - rows ``assist_kick_0v6``, ``write_0v6_fs_cold_mean`` and
+       ``write_0v6_ss_cold_mean`` with their goals, fault
+       ``footer_gate_on_wa``
+   * - M2
+     - A disturb check at ``fs_cold`` cannot see the disturb of an
+       unselected cell on the kicked bitline, which is worst at sf and
+       fs, 70 C, and counting flips sees a four-sigma flip with about
+       18 % probability.
+     - serious
+     - ``cell_disturb`` takes the hold margin of an unselected cell with
+       one write bitline held 200 mV below VSS (above the deepest kick
+       at 0.6 V, which ``assist_kick_0v6`` bounds) and the other at VDD,
+       for both bitlines, as a static margin that holds for any pulse
+       length, with 100 mismatch samples.
+     - rows ``disturb_0v6_sf_hot_mean`` and ``disturb_0v6_fs_hot_mean``
+       with their goals
+   * - M6
+     - The bench buffers eat the strobe and the row selects at 0.6 V.
+     - minor
+     - The bench buffer is now sized at 0.6 V, ``ss_cold``, with lvt
+       devices at 0.35 um, and a 5 ns pulse into 60 fF leaves it 5.1 ns
+       wide there.
+     - every testbench at 0.6 V

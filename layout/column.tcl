@@ -34,7 +34,7 @@ for {set row 0} {$row < 64} {incr row} {
 }
 
 # control and data ports, on the periphery's own port shapes at its bottom edge
-foreach name {PCHB WE D STROBE DOUT} {
+foreach name {PCHB WE D WA STROBE DOUT} {
     findlabel xperiphery/$name
     paint metal2
     label $name c metal2

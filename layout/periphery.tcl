@@ -8,17 +8,17 @@ set device(MPCH) {pfet_01v8_lvt 2.0 0.35 1}
 
 # write driver
 set device(MPDATA) {pfet_01v8_lvt 1.5 0.35 1}
-set device(MNDATA) {nfet_01v8_lvt 0.75 0.15 1}
+set device(MNDATA) {nfet_01v8_lvt 1.5 0.35 1}
 set device(MPEN) {pfet_01v8_lvt 1.5 0.35 1}
-set device(MNEN) {nfet_01v8_lvt 0.75 0.15 1}
-set device(MPBLD) {pfet_01v8_lvt 3.0 0.35 1}
-set device(MPBLE) {pfet_01v8_lvt 3.0 0.35 1}
-set device(MNBLE) {nfet_01v8_lvt 3.0 0.15 1}
-set device(MNBLD) {nfet_01v8_lvt 3.0 0.15 1}
-set device(MPBLBD) {pfet_01v8_lvt 3.0 0.35 1}
-set device(MPBLBE) {pfet_01v8_lvt 3.0 0.35 1}
-set device(MNBLBE) {nfet_01v8_lvt 3.0 0.15 1}
-set device(MNBLBD) {nfet_01v8_lvt 3.0 0.15 1}
+set device(MNEN) {nfet_01v8_lvt 1.5 0.35 1}
+set device(MPBLD) {pfet_01v8_lvt 4.0 0.5 1}
+set device(MPBLE) {pfet_01v8_lvt 4.0 0.35 1}
+set device(MNBLE) {nfet_01v8_lvt 8.0 0.35 1}
+set device(MNBLD) {nfet_01v8_lvt 8.0 0.35 1}
+set device(MPBLBD) {pfet_01v8_lvt 4.0 0.5 1}
+set device(MPBLBE) {pfet_01v8_lvt 4.0 0.35 1}
+set device(MNBLBE) {nfet_01v8_lvt 8.0 0.35 1}
+set device(MNBLBD) {nfet_01v8_lvt 8.0 0.35 1}
 
 # read buffer
 set device(MPB) {pfet_01v8_lvt 3.0 0.5 1}
@@ -36,6 +36,16 @@ set device(MNF) {nfet_01v8 0.42 1.0 1}
 set device(MPT2) {pfet_01v8_lvt 0.42 0.35 1}
 set device(MNT2) {nfet_01v8 0.42 0.15 1}
 
+# write assist, with its footer MNF renamed MNFOOTER beside the latch's MNF
+set device(MPWA) {pfet_01v8_lvt 2.0 0.35 1}
+set device(MNWA) {nfet_01v8_lvt 6.0 0.35 1}
+set device(MPDL) {pfet_01v8_lvt 0.5 0.45 1}
+set device(MNDL) {nfet_01v8_lvt 1.0 0.35 1}
+set device(MPK) {pfet_01v8_lvt 1.0 0.35 1}
+set device(MNK) {nfet_01v8_lvt 2.0 0.35 1}
+set device(MNFOOTER) {nfet_01v8_lvt 14.0 0.5 1}
+set device(CK) {cap_mim_m3_1 3.9 6.4 1}
+
 # column pitch and the tile's vertical lines, which continue through the periphery
 set width $cell_width
 set edge 0.18
@@ -44,7 +54,7 @@ foreach name {WBL VSS WBLB VDD RBL} {
 }
 
 # free metal2 tracks for the ports at the bottom edge and the read buffer output
-array set track {DOUT 0.85 STROBE 1.98 PCHB 3.43 RBX 3.90 WE 3.90 D 4.38}
+array set track {DOUT 0.85 STROBE 1.98 PCHB 3.43 RBX 3.90 WE 3.90 D 4.32 WA 4.73}
 
 proc model {name} {
     global device
@@ -95,6 +105,16 @@ proc wire {y x1 x2} {
         lassign [list $x2 $x1] x1 x2
     }
     rect m1 [expr {$x1 - 0.16}] [expr {$y - 0.13}] [expr {$x2 + 0.16}] [expr {$y + 0.13}]
+}
+proc via2_at {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+proc via3_at {x y} {
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
 }
 proc riser {x y1 y2} {
     if {$y1 > $y2} {
@@ -347,9 +367,15 @@ proc tallest {pair strip} {
 
 # placement along x
 place write $edge {
-    {c WBL WBL} {g MPBLE MNBLE} u {g MPBLD MNBLD} {c VDD VSS} {g MPBLBD MNBLBD} u {g MPBLBE MNBLBE} {c WBLB WBLB}
+    {c WBL WBL} {g MPBLE MNBLE} u {g MPBLD MNBLD} {c VDD VSSW} {g MPBLBD MNBLBD} u {g MPBLBE MNBLBE} {c WBLB WBLB}
     b
     {c DB DB} {g MPDATA MNDATA} {c VDD VSS} {g MPEN MNEN} {c WEB WEB}
+}
+# the footer's drain lies under the write driver's VSSW contact
+place assist [expr {$contact_x(write,VSSW) - 0.125}] {
+    {c - VSSW} {g - MNFOOTER} {c VDD VSS} {g MPK MNK} {c PLATE PLATE}
+    b
+    {c WAD WAD} {g MPDL MNDL} {c VDD VSS} {g MPWA MNWA} {c WAB WAB}
 }
 place strobe $edge {
     {c STROBEB STROBEB} {g MPS MNS} {c VDD VSS}
@@ -367,8 +393,15 @@ place read [expr {round(($width - $edge - $reach) * 200) / 200.0}] {
 
 # rows from the bottom edge up
 # channel tracks are 0.4 apart, and a row of poly contacts keeps 0.19 from n diffusion and 0.235 from p diffusion
+# write assist: p strip, channel, n strip
+set vdd_bottom 0.33
+set assist_p [expr {$vdd_bottom + 0.415 + [tallest assist 1]}]
+set assist_wa [expr {$assist_p + 0.32}]
+set assist_wab [expr {$assist_wa + 0.4}]
+set assist_n [expr {$assist_wab + 0.275}]
+set vss_bottom [expr {$assist_n + [tallest assist 2] + 0.415}]
+
 # write driver: n strip, channel, p strip
-set vss_bottom 0.28
 set write_n [expr {$vss_bottom + 0.415 + [tallest write 2]}]
 set write_we [expr {$write_n + 0.275}]
 set write_d [expr {$write_we + 0.4}]
@@ -398,16 +431,22 @@ set vdd_top [expr {$read_p + max([tallest read 1], [tallest strobe 1]) + 0.415}]
 set height [expr {$vdd_top + 0.435}]
 
 # wells
+rect nwell 0 0 $width [expr {$assist_p + 0.18}]
 rect nwell 0 [expr {$write_p - 0.18}] $width [expr {$latch_p + 0.18}]
 rect nwell 0 [expr {$read_p - 0.18}] $width [expr {$height - 0.105}]
 
 # rails and taps
-rail VSS $vss_bottom
+# VSSW crosses the bottom VSS rail on li through a gap in the taps, because a tap on the kicked ground would short the kick to VSS
+rail VDD $vdd_bottom
+rail VSS $vss_bottom [expr {$contact_x(write,VSSW) + 0.34}]
 rail VDD $vdd_middle
 rail VSS $vss_middle [expr {$contact_x(strobe,STROBEB) + 0.34}]
 rail VDD $vdd_top
 
 # devices
+strip assist 1 $assist_p -1 $vdd_bottom
+strip assist 2 $assist_n 1 $vss_bottom
+through assist $assist_p $assist_n
 strip write 1 $write_p 1 $vdd_middle
 strip write 2 $write_n -1 $vss_bottom
 through write $write_p $write_n
@@ -420,6 +459,63 @@ through read $read_p $read_n
 strip strobe 1 $read_p 1 $vdd_top
 strip strobe 2 $read_n -1 $vss_middle
 through strobe $read_p $read_n
+
+# write assist gates and wiring, WAD sharing the WA row
+gate_contact MPWA $assist_wa 1
+gate_poly MNWA $assist_wa
+gate_contact MPK $assist_wa 1
+gate_poly MNK $assist_wa
+gate_contact MPDL $assist_wab 1
+gate_poly MNDL $assist_wab
+gate_contact MNFOOTER $assist_wab 1
+wire $assist_wa $gate_x(MPWA) $track(WA)
+via_at $track(WA) $assist_wa
+wire $assist_wa $gate_x(MPK) $contact_x(assist,WAD)
+mcon_at $contact_x(assist,WAD) $assist_wa
+wire $assist_wab $gate_x(MNFOOTER) $contact_x(assist,WAB)
+mcon_at $contact_x(assist,WAB) $assist_wab
+
+# kicked ground from the footer's drain up to the write driver
+lidrop $contact_x(assist,VSSW) [expr {$assist_n + [tallest assist 2]}] [expr {$write_n - [tallest write 2]}]
+
+# PLATE and VSSW reach metal3 on the WA track above the WA row, the only free metal2 in the write assist
+set plate_y [expr {$assist_n + 0.42}]
+mcon_at $contact_x(assist,PLATE) $plate_y
+wire $plate_y $contact_x(assist,PLATE) $track(WA)
+via_at $track(WA) $plate_y
+via2_at $track(WA) $plate_y
+set vssw_y [expr {$vss_bottom - 0.715}]
+mcon_at $contact_x(assist,VSSW) $vssw_y
+wire $vssw_y $contact_x(assist,VSSW) $track(WA)
+via_at $track(WA) $vssw_y
+via2_at $track(WA) $vssw_y
+via3_at $track(WA) $vssw_y
+# grown to the minimum metal3 area
+rect m3 [expr {$track(WA) - 0.19}] [expr {$vssw_y - 0.35}] [expr {$track(WA) + 0.19}] [expr {$vssw_y + 0.35}]
+
+# kick capacitor over the write driver, with VSSW on the top plate, which couples less to the substrate
+# The long side is vertical, because the bottom plates of neighbouring columns keep 1.2 apart and so
+# leave 3.985 across. Magic then reports w and l exchanged, which LVS accepts because it compares area.
+lassign [lrange $device(CK) 1 2] w l
+set cap_x [expr {min($w, $l)}]
+set cap_y [expr {max($w, $l)}]
+set cap_left [expr {round(($width - $cap_x) * 100) / 200.0}]
+set cap_right [expr {$cap_left + $cap_x}]
+# capm keeps 1.34 from the VSSW metal3 below it
+set cap_bottom [expr {round(($vssw_y + 0.35 + 1.4) * 200) / 200.0}]
+set cap_top [expr {$cap_bottom + $cap_y}]
+if {$cap_x > $width - 1.48 || $cap_top + 0.14 > $height} {
+    error "CK needs [format %.3f $cap_x] x [format %.3f $cap_y] um, and the periphery leaves [format %.3f [expr {$width - 1.48}]] x [format %.3f [expr {$height - 0.14 - $cap_bottom}]]"
+}
+rect m3 [expr {$cap_left - 0.14}] [expr {$cap_bottom - 0.14}] [expr {$cap_right + 0.14}] [expr {$cap_top + 0.14}]
+rect capm $cap_left $cap_bottom $cap_right $cap_top
+rect mimcc [expr {$cap_left + 0.2}] [expr {$cap_bottom + 0.2}] [expr {$cap_right - 0.2}] [expr {$cap_top - 0.2}]
+rect m4 [expr {$cap_left + 0.195}] [expr {$cap_bottom + 0.195}] [expr {$track(WA) + 0.165}] [expr {$cap_top - 0.195}]
+rect m4 [expr {$track(WA) - 0.165}] $vssw_y [expr {$track(WA) + 0.165}] [expr {$cap_bottom + 0.195}]
+# PLATE keeps 0.4 from the VSSW metal3, the spacing to a wide plate
+set x [expr {$track(WA) - 0.19 - 0.4 - 0.4}]
+rect m3 $x [expr {$plate_y - 0.165}] [expr {$track(WA) + 0.165}] [expr {$plate_y + 0.165}]
+rect m3 $x $plate_y [expr {$x + 0.4}] $cap_bottom
 
 # write driver gates
 gate_contact MPBLE $write_web 1
@@ -524,6 +620,7 @@ riser $track(STROBE) 0 $latch_strobe
 riser $track(PCHB) 0 $read_pchb
 riser $track(WE) 0 $write_we
 riser $track(D) 0 $write_d
+riser $track(WA) 0 $assist_wa
 
 # supply lines over the whole height
 foreach name {VSS VDD} {
@@ -531,7 +628,7 @@ foreach name {VSS VDD} {
 }
 
 # ports, in the order of the schematic
-foreach name {PCHB WE D STROBE} {
+foreach name {PCHB WE D WA STROBE} {
     pin $name metal2 [expr {$track($name) - 0.13}] 0 [expr {$track($name) + 0.13}] 0.3
 }
 pin RBL metal2 $column_x(RBL) [expr {$height - 0.3}] [expr {$column_x(RBL) + 0.26}] $height

@@ -6,6 +6,7 @@ module rocky_column (
     input PCHB,
     input WE,
     input D,
+    input WA,
     input STROBE,
     output reg DOUT,
     output real RBL
@@ -385,13 +386,15 @@ module rocky_column (
     // write port
     // The pulse is counted from the later of the WWL rise and the last change of D, because the cell
     // starts over on the new data. An unknown WWL, or WWL high while WE is low, leaves the row unknown.
+    // The write assist belongs to the low-voltage mode, which the parameters do not cover yet, so a
+    // write with WA not low leaves the row unknown too.
     reg [63:0] wwl_previous = 0;
     reg [63:0] write_spoiled = 0;
     real wwl_start [0:63];
     reg d_previous = 1'bx;
     real d_change = 0;
 
-    always @(WWL or WE or D) begin : write_rows
+    always @(WWL or WE or D or WA) begin : write_rows
         integer row;
         real start;
         if (D !== d_previous) begin
@@ -401,7 +404,7 @@ module rocky_column (
         for (row = 0; row < 64; row = row + 1) begin
             if (WWL[row] === 1'b1 && wwl_previous[row] !== 1'b1)
                 wwl_start[row] = $realtime;
-            if (WWL[row] !== 1'b0 && (WWL[row] !== 1'b1 || WE !== 1'b1)) begin
+            if (WWL[row] !== 1'b0 && (WWL[row] !== 1'b1 || WE !== 1'b1 || WA !== 1'b0)) begin
                 bits[row] = 1'bx;
                 write_spoiled[row] = 1;
             end

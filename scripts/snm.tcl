@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/snm.tcl RIGHT LEFT
+# usage: tclsh scripts/snm.tcl RIGHT LEFT [RIGHT LEFT ...]
 # RIGHT is the sweep with Q forced and LEFT the one with QB forced, each written by wrdata
 # with wr_singlescale and wr_vecnames (a header, then the sweep, v(Q) and v(QB))
+# with several pairs, one a bias case of the same cell, each lobe is the least over the cases
 
 namespace eval snm {
     # the curves meet at both stable points, where round-off gives the difference either sign
@@ -131,13 +132,37 @@ proc snm::margin {right left} {
     return [expr {min([dict get $sides q0], [dict get $sides q1])}]
 }
 
+# least lobes over a list of {right left} cases
+proc snm::least {cases} {
+    if {[llength $cases] == 0} {
+        error "no bias case"
+    }
+    set q0 inf
+    set q1 inf
+    foreach case $cases {
+        set sides [lobes {*}$case]
+        set q0 [expr {min($q0, [dict get $sides q0])}]
+        set q1 [expr {min($q1, [dict get $sides q1])}]
+    }
+    return [dict create q0 $q0 q1 $q1]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh scripts/snm.tcl RIGHT LEFT"
+    if {[llength $argv] == 0 || [llength $argv] % 2} {
+        puts stderr "usage: tclsh scripts/snm.tcl RIGHT LEFT \[RIGHT LEFT ...\]"
         exit 2
     }
-    lassign $argv right_path left_path
-    if {[catch {snm::lobes [snm::read_curve $right_path] [snm::read_curve $left_path]} sides]} {
+    set cases {}
+    foreach {right_path left_path} $argv {
+        lappend cases [list $right_path $left_path]
+    }
+    if {[catch {
+        set curves {}
+        foreach case $cases {
+            lappend curves [lmap path $case {snm::read_curve $path}]
+        }
+        snm::least $curves
+    } sides]} {
         puts stderr "snm: $sides"
         exit 1
     }

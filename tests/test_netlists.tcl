@@ -3,7 +3,8 @@
 set contract {
     bitcell9t    {RBL WBL WBLB RWL WWL VDD VSS}
     precharge    {PCHB RBL VDD}
-    write_driver {WE D WBL WBLB VDD VSS}
+    write_driver {WE D WBL WBLB VSSW VDD VSS}
+    write_assist {WA VSSW VDD VSS}
     read_buffer  {RBL RBX VDD VSS}
     latch        {RBX STROBE DOUT VDD VSS}
     wl_driver    {IN OUT VDD VSS}

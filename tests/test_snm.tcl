@@ -71,6 +71,35 @@ test snm_q0_lobe_smaller {
     expect_near [snm::margin $right $left] [expr {8.0 / 35}] 1e-4
 }
 
+# two bias cases, each lobe taken from the case where it is smaller, in both orders
+# the symmetric 0.3/0.7 V cell has lobes of 0.3 V
+test snm_least_over_cases {
+    set weak_q1 [pwl_butterfly 0.3 0.7 0.2 0.6]
+    set weak_q0 [pwl_butterfly 0.2 0.6 0.3 0.7]
+    foreach order [list [list $weak_q1 $weak_q0] [list $weak_q0 $weak_q1]] {
+        set sides [snm::least $order]
+        expect_near [dict get $sides q0] [expr {8.0 / 35}] 1e-4
+        expect_near [dict get $sides q1] [expr {8.0 / 35}] 1e-4
+    }
+    set sides [snm::least [list $weak_q1 [pwl_butterfly 0.3 0.7 0.3 0.7]]]
+    expect_near [dict get $sides q0] 0.3 1e-4
+    expect_near [dict get $sides q1] [expr {8.0 / 35}] 1e-4
+    expect_error {snm::least {}}
+}
+
+# the command line takes the least over pairs of files, and refuses an odd count
+test snm_command_over_cases {
+    set right [file join $cases snm_ideal_right.data]
+    set left [file join $cases snm_ideal_left.data]
+    set one [exec tclsh [file join $root scripts snm.tcl] $right $left]
+    set two [exec tclsh [file join $root scripts snm.tcl] $right $left $right $left]
+    if {$one ne $two} {
+        error "one case printed '$one', the same case twice '$two'"
+    }
+    expect_error {exec tclsh [file join $root scripts snm.tcl] $right $left $right}
+    expect_error {exec tclsh [file join $root scripts snm.tcl] $right $left [file join $cases snm_nan.data] $left}
+}
+
 # a QB that never rises above 0.4 V leaves the cell holding Q=1 only
 test snm_one_lobe_fails {
     lassign [pwl_butterfly 0.3 0.7 0.3 0.7 0.4] right left

@@ -1,11 +1,12 @@
 * bench input buffer, two inverters of kit devices on the bench supply
 
-* lvt devices on both sides, because pfet_01v8 has almost no overdrive at sf_cold and
-* nfet_01v8 is nearly off at fs_cold and ss_cold, 0.8 V
+* sized at 0.6 V, ss_cold, where a 60 fF load sees edges near 2 ns and a 5 ns pulse leaves it 5.1 ns wide
+* lvt on both sides at 0.35 um, because a short nfet_01v8_lvt carries a quarter of the current of a
+* 0.35 um one below threshold, and pfet_01v8 has almost no overdrive at sf_cold, 0.8 V
 
 .subckt drive IN OUT VDD VSS
-xp1 MID IN VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2.0 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xn1 MID IN VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xp2 OUT MID VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=6.0 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 mult=1 m=1
-xn2 OUT MID VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3.0 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 mult=1 m=1
+xp1 MID IN VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=16.0 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
+xn1 MID IN VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.35 w=16.0 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
+xp2 OUT MID VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=16.0 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 mult=1 m=1
+xn2 OUT MID VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.35 w=24.0 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.012 nrs=0.012 sa=0 sb=0 sd=0 mult=1 m=1
 .ends

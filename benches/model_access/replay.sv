@@ -12,7 +12,7 @@ module replay;
   wire dout;
   wire real rbl;
 
-  rocky_column dut (.RWL(rwl), .WWL(wwl), .PCHB(pchb), .WE(we), .D(d), .STROBE(strobe), .DOUT(dout), .RBL(rbl));
+  rocky_column dut (.RWL(rwl), .WWL(wwl), .PCHB(pchb), .WE(we), .D(d), .WA(1'b0), .STROBE(strobe), .DOUT(dout), .RBL(rbl));
 
   integer stimulus;
   integer trace;

@@ -10,7 +10,7 @@ module model_reads;
     wire real rbl;
 
     rocky_column dut (
-        .RWL(rwl), .WWL(wwl), .PCHB(pchb), .WE(we), .D(d), .STROBE(strobe),
+        .RWL(rwl), .WWL(wwl), .PCHB(pchb), .WE(we), .D(d), .WA(1'b0), .STROBE(strobe),
         .DOUT(dout), .RBL(rbl)
     );
 

@@ -4,12 +4,12 @@ module column_tb;
 
     reg [63:0] rwl = 0;
     reg [63:0] wwl = 0;
-    reg pchb = 0, we = 0, d = 0, strobe = 0;
+    reg pchb = 0, we = 0, d = 0, wa = 0, strobe = 0;
     wire dout;
     wire real rbl;
 
     rocky_column dut (
-        .RWL(rwl), .WWL(wwl), .PCHB(pchb), .WE(we), .D(d), .STROBE(strobe),
+        .RWL(rwl), .WWL(wwl), .PCHB(pchb), .WE(we), .D(d), .WA(wa), .STROBE(strobe),
         .DOUT(dout), .RBL(rbl)
     );
 
@@ -233,6 +233,14 @@ module column_tb;
         check(dut.bits[20] === 1'bx, $sformatf("WWL with WE low stored %b, expected x", dut.bits[20]));
         #(write_gap - release_time);
         write_row(20, 1'b0, write_pulse);
+
+        // write assist asserted, outside the parameters' range
+        wa = 1;
+        write_row(30, 1'b1, write_pulse);
+        wa = 0;
+        check(dut.bits[30] === 1'bx, $sformatf("write with WA high stored %b, expected x", dut.bits[30]));
+        write_row(30, 1'b1, write_pulse);
+        check(dut.bits[30] === 1'b1, $sformatf("rewrite with WA low stored %b, expected 1", dut.bits[30]));
 
         // strobe closing inside the band, then too soon after RBX
         write_row(0, 1'b0, write_pulse);
