@@ -12,7 +12,11 @@ RBL boosting for ultra-low-voltage operation*, Section III.A). A PMOS
 precharge, a tri-state write driver, read and write wordline drivers, a
 skewed-inverter read buffer and a strobed static latch complete the
 column. It reads any data pattern at 0.8 V and works from 0.8 V to
-1.0 V between 0 C and 70 C. All margins are untrimmed.
+1.0 V between 0 C and 70 C. Below 0.8 V a low-voltage mode writes the
+column down to 0.6 V at every corner, with a negative-bitline write
+assist under the input WA. Its read path is not characterised yet, so
+this datasheet gives figures from 0.7 V up and the write path at 0.6 V.
+All margins are untrimmed.
 
 Block diagram
 -------------
@@ -32,10 +36,11 @@ Block diagram
      | periphery              |  row 0 next to it
      |   precharge       RBL  |
      |   write_driver    WBL, WBLB
+     |   write_assist    VSSW |
      |   read_buffer     RBX  |
      |   latch                |
      +------------------------+
-        PCHB WE D STROBE   DOUT
+        PCHB WE D WA STROBE   DOUT
 
 Ports
 -----
@@ -62,6 +67,10 @@ Ports
    * - D
      - in
      - write data, WBL follows D and WBLB its complement
+   * - WA
+     - in
+     - write assist, asserted by the timing block during every write
+       below 0.8 V, held low from 0.8 V to 1.0 V
    * - STROBE
      - in
      - the latch is transparent while STROBE is high, and its falling
@@ -100,9 +109,15 @@ read (``v_lift`` of the model's characterisation, ``sf_cold`` to
 ``ff_hot`` at 1.0 V). Every '1' margin below includes this lift.
 
 A write raises WE with D valid, pulses the row's write select for the
-write pulse, and drops WE 3 ns after the write select falls. The next
-read's row select may rise the write-to-read gap after the write select
-falls. Outside writes WBL and WBLB float.
+write pulse, and drops WE the hold time after the write select falls.
+The next read's row select may rise the write-to-read gap after the
+write select falls. Outside writes WBL and WBLB float.
+
+Below 0.8 V WA rises the assist delay after WE and falls with WE. It
+first turns off the footer between the write driver's pull-down stacks
+(VSSW) and VSS, and then drops the plate of a MIM capacitor, which kicks
+VSSW and the low write bitline below VSS. From 0.8 V up WA is held low
+and the footer stays on.
 
 In standby every wordline and WE are low and PCHB stays low, so RBL is
 held at VDD and no node of the read path floats.
@@ -114,8 +129,8 @@ The strobe delay depends on the supply alone and is the same at every
 corner and temperature. The macro's timing block launches the row
 select and the strobe together. Between table points every time is
 interpolated linearly in VDD (the 0.9 V column is interpolated). Times
-are measured between the row selects and the strobe at the inputs of
-identical buffers.
+are measured between the row selects, WE, WA and the strobe at the
+inputs of identical buffers.
 
 .. list-table::
    :header-rows: 1
@@ -127,13 +142,26 @@ identical buffers.
      - Precharge time
      - Write pulse
      - Write-to-read gap
+     - WE hold after the write select
+     - Assist delay, WE to WA
+   * - 0.6 V
+     - 95 ns
+     - 5 ns
+     - 2 ns
+     - 60 ns
+     - 150 ns
+     - 60 ns
+     - 20 ns
+     - 50 ns
    * - 0.7 V
      - 60 ns
      - 5 ns
      - 2 ns
      - 40 ns
-     - 60 ns
+     - 80 ns
      - 40 ns
+     - 8 ns
+     - 20 ns
    * - 0.8 V
      - 25 ns
      - 5 ns
@@ -141,6 +169,8 @@ identical buffers.
      - 20 ns
      - 25 ns
      - 30 ns
+     - 3 ns
+     - WA low
    * - 0.9 V
      - 17.5 ns
      - 5 ns
@@ -148,6 +178,8 @@ identical buffers.
      - 15 ns
      - 17.5 ns
      - 20 ns
+     - 3 ns
+     - WA low
    * - 1.0 V
      - 10 ns
      - 5 ns
@@ -155,6 +187,12 @@ identical buffers.
      - 10 ns
      - 10 ns
      - 10 ns
+     - 3 ns
+     - WA low
+
+The read entries at 0.6 V continue the line from 0.8 V to 0.7 V and
+bind no row yet. The write entries at 0.6 V and 0.7 V are minimums at
+every corner.
 
 The strobe delay at 0.8 V and 1.0 V is set by the slow-NMOS corners,
 where a four-sigma weak cell still leaves more than 14 ns before the
@@ -164,6 +202,14 @@ node written high at ``sf_cold``.
 
 Electrical characteristics
 --------------------------
+
+The tables and curves of this section and of the model and records
+sections come from runs made before the wordline drivers, the write
+driver and the bench buffers were changed for the low-voltage mode.
+The figures of the sign-off run after the change are in the README
+(``signoff run signoff/rocky.toml`` on a clean clone). They differ most
+in the read energy at 70 C (0.337 pJ in place of 0.440 pJ at fs, 70 C,
+0.8 V) and the RWL delay.
 
 The corners are the PDK's process sections with the supply and
 temperature below. Section ``fs`` is slow NMOS with fast PMOS, and
@@ -422,7 +468,9 @@ Model
 
 model/rocky_column.sv is a real-number SystemVerilog model of the column
 for the chip's simulations, with the ports above and RBL as a real
-output. It stores the 64 bits and integrates RBL in steps of 10 ps. The
+output. It covers 0.8 V to 1.0 V with WA low. The low-voltage mode is
+not characterised yet, so a write with WA not low stores an unknown
+bit. It stores the 64 bits and integrates RBL in steps of 10 ps. The
 precharge charges RBL with its own current while PCHB is low, and RBL
 steps up by ``v_lift`` at the precharge release. A selected row draws
 its read current ``t_select`` after its RWL rises, a selected '1' takes

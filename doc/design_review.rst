@@ -275,7 +275,8 @@ that covers it are listed below.
      - serious
      - Each driver now has a native header (nfet_03v3_nvt, gate on the
        row select) above a short lvt pull-up, so the idle pull-up is cut
-       off and the selected one is short. The rise at 0.6 V is 14.2 ns
+       off and the selected one is short. The rise at 0.6 V (scratch
+       testbench of one driver with its row) is 14.2 ns
        (RWL) and 13.9 ns (WWL) at ``ss_cold`` and 8.1 ns and 7.6 ns at
        ``sf_cold``, and the read energy at fs, 70 C, 0.8 V fell from
        0.440 pJ to 0.331 pJ.
@@ -290,8 +291,8 @@ that covers it are listed below.
        footer of write_assist (nfet_01v8_lvt 14/0.5) connects to VSS.
        WA turns the footer off before the plate falls, VSSW carries no
        substrate tap and crosses the VSS rail through a gap in its taps,
-       and the kick of 115 to 179 mV holds to the end of the pulse at
-       every corner.
+       and the kick of 113 to 178 mV at 0.6 V lasts until the cell
+       has flipped at every corner.
      - rows ``assist_kick_0v6``, ``write_0v6_fs_cold_mean`` and
        ``write_0v6_ss_cold_mean`` with their goals, fault
        ``footer_gate_on_wa``

@@ -1,6 +1,6 @@
 # rocky-bitline
 
-Rocky-bitline is the read path of a low-voltage SRAM macro on SKY130. One read bitline (RBL) carries 64 9T cells, each a 6T core with a three-device read port. N1 connects RBL to the inner node X under the read wordline, N2 pulls X to VSS when QB is high, and N3 ties X to RWL when Q is high. In an unselected row RWL is low, so X sits at 0 V through N2 or N3 whatever the cell stores, and every unselected cell leaks onto RBL alike (the 9T read port of *A 9T SRAM with data-independent read-bitline leakage and RBL boosting for ultra-low-voltage operation*, Section III.A). A PMOS precharge, a tri-state write driver, wordline drivers, a skewed-inverter read buffer and a strobed static latch complete the column. It reads any data pattern at 0.8 V and works from 0.8 V to 1.0 V between 0 C and 70 C.
+Rocky-bitline is the read path of a low-voltage SRAM macro on SKY130. One read bitline (RBL) carries 64 9T cells, each a 6T core with a three-device read port. N1 connects RBL to the inner node X under the read wordline, N2 pulls X to VSS when QB is high, and N3 ties X to RWL when Q is high. In an unselected row RWL is low, so X sits at 0 V through N2 or N3 whatever the cell stores, and every unselected cell leaks onto RBL alike (the 9T read port of *A 9T SRAM with data-independent read-bitline leakage and RBL boosting for ultra-low-voltage operation*, Section III.A). A PMOS precharge, a tri-state write driver, wordline drivers, a skewed-inverter read buffer and a strobed static latch complete the column. It reads any data pattern at 0.8 V and works from 0.8 V to 1.0 V between 0 C and 70 C. Below 0.8 V the column runs in a low-voltage mode, in which a negative-bitline write assist under the input WA writes it down to 0.6 V at every corner. The read path of that mode is not built yet (Open items).
 
 ```
    RIN0..63  WIN0..63
@@ -16,9 +16,10 @@ Rocky-bitline is the read path of a low-voltage SRAM macro on SKY130. One read b
   | periphery            |   row 0 next to it
   |   precharge          |
   |   write_driver       |
+  |   write_assist       |
   |   read_buffer, latch |
   +----------------------+
-     PCHB WE D STROBE   DOUT
+     PCHB WE D WA STROBE   DOUT
 ```
 
 ## Results
@@ -30,50 +31,55 @@ Every figure below comes from one whole sign-off run of each configuration, as `
 | Result | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | 1: reads and writes of rows 0 and 63, four patterns, 0.8 V | 0 bit errors | 0 | tt, ss_cold, ff_hot, fs_cold, sf_cold | extracted column, schematic drivers |
-| 2: '1' bitline above the trip point at the latch instant, 0.8 V | at least 100 mV | 205 mV (worst) | fs_cold | extracted column, schematic drivers |
-| 3: read access time, RWL to DOUT, 0.8 V | at most 50 ns | 25.3 ns | ss_cold | extracted column, schematic drivers |
-| 4: mismatch margin, mean less four sigma of 100 samples, 0.8 V | at least 40 mV | 298 mV | ss_cold | schematic |
+| 2: '1' bitline above the trip point at the latch instant, 0.8 V | at least 100 mV | 206 mV (worst) | fs_cold | extracted column, schematic drivers |
+| 3: read access time, RWL to DOUT, 0.8 V | at most 50 ns | 27.0 ns | ss_cold | extracted column, schematic drivers |
+| 4: mismatch margin, mean less four sigma of 100 samples, 0.8 V | at least 40 mV | 299 mV | ss_cold | schematic |
 | 4: the same | at least 40 mV | 206 mV | ff_hot at 0.8 V | schematic |
 | 5: hold SNM, mean less four sigma of 100 samples | at least 60 mV | 284 mV | ss_cold | schematic |
-| 6: standby leakage a bit | at most 20 nA | 4.00 nA | ff_hot (1.0 V) | extracted column, schematic drivers |
-| 6: the same, column alone (signoff/column.toml) | at most 20 nA | 4.02 nA | ff_hot (1.0 V) | extracted column |
-| 7: read energy | at most 0.5 pJ | 0.244 pJ | tt | extracted column, schematic drivers |
+| 6: standby leakage a bit | at most 20 nA | 4.42 nA | ff_hot (1.0 V) | extracted column, schematic drivers |
+| 6: the same, column alone (signoff/column.toml) | at most 20 nA | 4.40 nA | ff_hot (1.0 V) | extracted column |
+| 7: read energy | at most 0.5 pJ | 0.230 pJ | tt | extracted column, schematic drivers |
 | model access time against the transistors | at most 10 % | 1.6 % | tt | model against extracted column |
-| model access time, at every corner | at most 10 % | 3.3 % (worst) | ss_cold | model against extracted column |
-| model '1' level at the latch instant | within 10 mV | 0.36 mV (worst) | fs_cold | model against extracted column |
-| model '0' time, RWL to RBL at the trip point | within 10 % | 2.6 % (worst) | ff_hot (1.0 V) | model against extracted column |
+| model access time, at every corner | at most 10 % | 3.4 % (worst) | ss_cold | model against extracted column |
+| model '1' level at the latch instant | within 10 mV | 0.53 mV (worst) | ff_hot (1.0 V) | model against extracted column |
+| model '0' time, RWL to RBL at the trip point | within 10 % | 4.6 % (worst) | ff_hot (1.0 V) | model against extracted column |
 | wrong or unknown model reads | 0 | 0 | every corner | model |
 | main function at the top of the range | 0 bit errors | 0 | ff_hot (1.0 V) | extracted column, schematic drivers |
 | main function at 1.0 V and at 0.9 V | 0 bit errors | 0 | every corner | extracted column, schematic drivers |
-| read energy at ff, 70 C and at fs, 70 C, 0.8 V | at most 0.5 pJ | 0.321 pJ, 0.440 pJ | ff_hot, fs_cold at 70 C | extracted column, schematic drivers |
-| '1' margin at fs, 70 C, 0.8 V | at least 100 mV | 163 mV | fs_cold at 70 C | extracted column, schematic drivers |
-| time left on the weakest '0', mean less four sigma of 100 samples | at least 0 ns | 14.6 ns, 20.7 ns | ss_cold, fs_cold | schematic |
+| read energy at ff, 70 C and at fs, 70 C, 0.8 V | at most 0.5 pJ | 0.284 pJ, 0.337 pJ | ff_hot, fs_cold at 70 C | extracted column, schematic drivers |
+| '1' margin at fs, 70 C, 0.8 V | at least 100 mV | 164 mV | fs_cold at 70 C | extracted column, schematic drivers |
+| time left on the weakest '0', mean less four sigma of 100 samples | at least 0 ns | 15.5 ns, 20.2 ns | ss_cold, fs_cold | schematic |
 | one schematic cell read against 63 leaking cells | 0 bit errors | 0 | tt | schematic |
 | stretch: correct read at 0.7 V | 0 bit errors | 0 | tt | extracted column, schematic drivers |
-| stretch: access time at 1.0 V | at most 20 ns | 10.2 ns | tt | extracted column, schematic drivers |
+| stretch: access time at 1.0 V | at most 20 ns | 10.4 ns | tt | extracted column, schematic drivers |
 
-The read-write testbench prints its design quantities at every corner. These are from the same run of signoff/rocky.toml, at 0.8 V, with the extracted column.
-
-| Corner | '1' margin (mV) | Access (ns) | Read energy (pJ) | Trip point (V) | '0' time from row select (ns) | RWL delay (ns) |
-|---|---|---|---|---|---|---|
-| tt | 285 | 25.4 | 0.244 | 0.534 | 7.21 | 1.41 |
-| ss_cold | 325 | 25.3 | 0.234 | 0.489 | 13.99 | 3.09 |
-| ff_hot | 230 | 25.3 | 0.321 | 0.584 | 4.07 | 0.79 |
-| fs_cold | 205 | 25.9 | 0.265 | 0.614 | 8.26 | 1.61 |
-| sf_cold | 385 | 24.2 | 0.216 | 0.430 | 11.26 | 3.16 |
-| fs_cold at 70 C | 163 | 25.8 | 0.440 | 0.644 | 6.04 | 1.34 |
+The read-write testbench's design quantities at every corner ('1' margin, access time, read energy, trip point, '0' time and RWL delay) are tabled in the datasheet. The '1' margins of the same run are 285, 326, 230, 206 and 385 mV at `tt`, `ss_cold`, `ff_hot` at 0.8 V, `fs_cold` and `sf_cold`, and 164 mV at fs, 70 C.
 
 The drawn blocks are signed off on their own, on their extracted netlists alone. Each configuration has zero DRC errors in the PDK's KLayout deck and in Magic's full rules, and an LVS match in Netgen.
 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot | fs_cold | sf_cold |
 |---|---|---|---|---|---|---|---|
 | signoff/tile8.toml | standby leakage a bit | at most 3 nA | 0.020 nA | 0.0034 nA | 2.12 nA | | |
-| signoff/tile8.toml | RBL leakage, all-1 against all-0 (stretch) | at most 10 % | 0.03 % | 0.0003 % | 1.29 % | | |
+| signoff/tile8.toml | RBL leakage, all-1 against all-0 (stretch) | at most 10 % | | | 0.54 % (worst) | | |
 | signoff/periphery.toml | wrong latched values of a '1' and a '0' | 0 | 0 | 0 | 0 | 0 | 0 |
-| signoff/periphery.toml | latch opening, STROBE to DOUT | at most 5 ns | 1.83 ns | 3.39 ns | 0.61 ns | 2.75 ns | 2.41 ns |
-| signoff/column.toml | standby leakage a bit | at most 20 nA | 0.046 nA | 0.0047 nA | 4.02 nA | | |
+| signoff/periphery.toml | latch opening, STROBE to DOUT | at most 5 ns | 2.66 ns | 4.59 ns | 1.05 ns | 3.58 ns | 4.15 ns |
+| signoff/column.toml | standby leakage a bit | at most 20 nA | 0.046 nA | 0.0043 nA | 4.40 nA | | |
 
-The planted faults are caught: the N3 source tied to VSS in the bitcell's schematic gives 2 wrong reads in the project row `cell_read_tt`, N2 placed as a regular-threshold device in the bitcell's schematic puts the model's '0' time 36.5 % off the extracted column's in the project row `model_zero_time_tt`, and the N3 slip drawn in the bitcell's layout fails LVS in signoff/tile8.toml.
+The planted faults are caught: the N3 source tied to VSS in the bitcell's schematic gives 2 wrong reads in the project row `cell_read_tt`, N2 placed as a regular-threshold device in the bitcell's schematic puts the model's '0' time 36.5 % off the extracted column's in the project row `model_zero_time_tt`, the footer's gate placed on WA in place of WAB in the write assist's schematic takes the kick out of the project row `assist_kick_tt`, and the N3 slip drawn in the bitcell's layout fails LVS in signoff/tile8.toml.
+
+### Low-voltage write path
+
+Project rows of signoff/rocky.toml at 0.6 V, from the same clean-clone run. Every testbench here is schematic (`cell_write_mc` holds one cell with its write wordline driver and row, the write driver, the write assist, the extracted write bitline wire and 63 unselected cells as their access devices), and a mean less four sigma is over 100 mismatch samples.
+
+| Row | Limit | Figure | Corner |
+|---|---|---|---|
+| write slack, flip to the end of the 150 ns pulse, mean less four sigma | at least 0 ns | 83.1 ns, 74.9 ns | fs_cold, ss_cold |
+| write slack, nominal | at least 0 ns | 97.8 ns (least) | every corner, and fs and sf at 70 C |
+| kick of the low write bitline below VSS, nominal | 100 mV to 200 mV | 122 mV to 178 mV | every corner |
+| disturb margin, unselected cell with its write bitline 200 mV below VSS, mean less four sigma | at least 60 mV | 161.8 mV, 61.7 mV | sf, 70 C and fs, 70 C |
+| hold SNM, mean less four sigma | at least 60 mV | 84.5 mV, 62.3 mV | fs_cold, fs at 70 C |
+
+The hold SNM and the disturb margin at fs, 70 C are the tightest figures of the low-voltage mode. The kick barely lowers the hold margin there (107.7 mV mean against 108.1 mV without it), because the fast PMOS holds the cell against the access device's leakage. Without WA, both writes fail at `fs_cold`, 0.6 V.
 
 ## Ports
 
@@ -84,6 +90,7 @@ The planted faults are caught: the N3 source tied to VSS in the bitcell's schema
 | PCHB | in | RBL precharge, active low |
 | WE | in | write enable, WBL and WBLB are driven while it is high |
 | D | in | write data, WBL follows D and WBLB its complement |
+| WA | in | write assist, asserted by the timing block during every write below 0.8 V and held low from 0.8 V to 1.0 V |
 | STROBE | in | the latch is transparent while STROBE is high, and its falling edge is the latch instant |
 | DOUT | out | latched read data, equal to the stored Q |
 | RBL | inout | read bitline, brought out for the trip-point measurement |
@@ -95,19 +102,24 @@ The planted faults are caught: the N3 source tied to VSS in the bitcell's schema
 
 A read starts with PCHB low, which holds RBL at VDD. PCHB rises, and the row select RIN rises trelease later, at t0. A cell holding 0 turns on N1 and N2 and discharges RBL. A cell holding 1 keeps N2 off while N3 lifts X toward RWL, so RBL stays high apart from leakage. STROBE rises at t0 + tSTB and falls tstrobe later, after which DOUT holds the stored value. The row select falls after the latch instant, and PCHB falls again for the precharge phase.
 
-A write raises WE with D valid, pulses the row's write select for the write pulse, and drops WE after WWL has fallen. The next read's row select may rise the write-to-read gap after the write select falls. Outside writes WBL and WBLB float. In standby every wordline and WE are low and PCHB stays low, so RBL is held at VDD.
+A write raises WE with D valid, pulses the row's write select for the write pulse, and drops WE the hold time after the write select falls, once WWL is down. The next read's row select may rise the write-to-read gap after the write select falls. Outside writes WBL and WBLB float. In standby every wordline and WE are low and PCHB stays low, so RBL is held at VDD.
+
+Below 0.8 V every write is assisted. WA rises the assist delay after WE, once the write driver has pulled the low write bitline to VSS, and falls with WE. In write_assist, WA first turns off the footer that connects the write driver's pull-down stacks (node VSSW) to VSS, and then drops the plate of a MIM capacitor, which kicks VSSW and with it the low write bitline 113 mV to 178 mV below VSS at 0.6 V. The kick strengthens the access device against the cell's pull-up. From 0.8 V up WA is held low, the footer stays on and the column writes as a plain one.
 
 The strobe delay depends on the supply alone and is the same at every corner and temperature. The macro's timing block launches the row select and the strobe together. Between table points every time is interpolated linearly in VDD. The column has no feedback amplifier and no self-biased block, so no stability or start-up figure applies.
 
-The benches take these times from benches/timing.inc. The strobe delay, the write pulse and the write-to-read gap are measured between the row selects and the strobe at the inputs of identical bench buffers.
+The benches take these times from benches/timing.inc. The strobe delay, the write pulse, the write-to-read gap and the write signals' times are measured between the row selects, WE, WA and the strobe at the inputs of identical bench buffers.
 
-| Supply | Strobe delay tSTB | Strobe pulse | Precharge release to row select | Precharge time | Write pulse | Write-to-read gap |
-|---|---|---|---|---|---|---|
-| 0.7 V | 60 ns | 5 ns | 2 ns | 40 ns | 60 ns | 40 ns |
-| 0.8 V | 25 ns | 5 ns | 2 ns | 20 ns | 25 ns | 30 ns |
-| 1.0 V | 10 ns | 5 ns | 2 ns | 10 ns | 10 ns | 10 ns |
+| Supply | Strobe delay tSTB | Strobe pulse | Precharge release to row select | Precharge time | Write pulse | Write-to-read gap | WE hold after the write select | Assist delay, WE to WA |
+|---|---|---|---|---|---|---|---|---|
+| 0.6 V | 95 ns | 5 ns | 2 ns | 60 ns | 150 ns | 60 ns | 20 ns | 50 ns |
+| 0.7 V | 60 ns | 5 ns | 2 ns | 40 ns | 80 ns | 40 ns | 8 ns | 20 ns |
+| 0.8 V | 25 ns | 5 ns | 2 ns | 20 ns | 25 ns | 30 ns | 3 ns | WA low |
+| 1.0 V | 10 ns | 5 ns | 2 ns | 10 ns | 10 ns | 10 ns | 3 ns | WA low |
 
-The strobe delay at 0.8 V and 1.0 V is set by the slow-NMOS corners, where a four-sigma weak cell still leaves more than 14 ns before the latch closes at 0.8 V. The write pulse covers the slowest cell flip at `fs_cold`, and the write pulse with the gap covers the recovery of the node written high at `sf_cold`. `column_rw` runs every corner at exactly these minimums.
+The read entries at 0.6 V (strobe delay and precharge time) continue the line from 0.8 V to 0.7 V and bind no row yet.
+
+The strobe delay at 0.8 V and 1.0 V is set by the slow-NMOS corners, where a four-sigma weak cell still leaves more than 14 ns before the latch closes at 0.8 V. The write pulse covers the slowest cell flip at `fs_cold`, and the write pulse with the gap covers the recovery of the node written high at `sf_cold`. At 0.6 V the assist delay covers the settling of the low write bitline at `fs_cold` (at most 28.5 ns in 100 mismatch samples), and a four-sigma weak cell flips more than 74 ns before the end of the pulse at `fs_cold` and `ss_cold`. `column_rw` runs every corner at exactly these minimums.
 
 ## Layout
 
@@ -117,8 +129,8 @@ The bitcell, the tile, the periphery and the column are drawn under the PDK's lo
 |---|---|---|---|
 | bitcell9t | 5.465 | 2.89 | 15.79 |
 | tile8 | 5.465 | 23.12 | 126.35 |
-| periphery | 5.465 | 22.79 | 124.55 |
-| column | 5.465 | 207.75 | 1135.4 |
+| periphery | 5.465 | 46.665 | 255.02 |
+| column | 5.465 | 231.625 | 1265.8 |
 
 The first-cut wire loads assumed a cell of 4 um by 2.6 um. The drawn cell is wider because the read port sits beside the core, and taller because of the 1.26 um access devices and the two cross-coupling gate contacts. The extraction (`signoff run signoff/column.toml`, capacitance only) gives these wire capacitances against the estimates.
 
@@ -131,9 +143,11 @@ The first-cut wire loads assumed a cell of 4 um by 2.6 um. The drawn cell is wid
 
 The wire of the 31 other cells of a row in benches/lib/row_load.spice and the RBL wire of `cell_margin_mc` are taken from these figures.
 
-| Bitcell | Tile | Column |
-|---|---|---|
-| ![bitcell](doc/layout_bitcell9t.png) | ![tile](doc/layout_tile8.png) | ![column](doc/layout_column.png) |
+The periphery holds the write assist along its bottom edge, with the footer's drain under the write driver's VSSW contact. VSSW crosses the bottom VSS rail on local interconnect through a gap in the substrate taps, so the kicked node carries no tap. The kick capacitor (3.9 um by 6.4 um, about 50 fF) lies in metal3 and metal4 over the write driver, with VSSW on its top plate. The footer (14 um) and the 8 um pull-down pairs of the write driver are drawn as single tall strips, which makes the periphery twice as tall as before.
+
+| Bitcell | Tile | Periphery | Column |
+|---|---|---|---|
+| ![bitcell](doc/layout_bitcell9t.png) | ![tile](doc/layout_tile8.png) | ![periphery](doc/layout_periphery.png) | ![column](doc/layout_column.png) |
 
 The pictures are made by `make pictures` with scripts/layout_png.py from the built GDS.
 
@@ -173,15 +187,21 @@ CPU time of one run of each testbench, measured alone with `/usr/bin/time ngspic
 | model_access (command, ngspice and Icarus) | rocky | tt, 0.8 V | 249 s | 5, and 1 for the planted circuit fault |
 | tile8_leakage | tile8 | tt | 1.5 s | 3 |
 | periphery_read | periphery | tt | 1.5 s | 5 |
-| column_leakage | column | tt | 36 s | 3 |
+| column_leakage | column | tt | 36 s, before its settling time grew to 500 ns | 3 |
+| cell_write_mc | rocky | ss_cold, 0.6 V | 11.0 s | 207, and 1 for the planted circuit fault |
+| cell_disturb | rocky | fs_cold, 70 C, 0.6 V | 0.36 s | 200 |
+| snm_hold at 0.6 V | rocky | fs_cold, 70 C | 0.31 s | 200 |
 
-A whole `.ci/run` on a clean clone with an empty home folder took 33 min 9 s of wall time and 177 min of CPU time on 8 cores, while `make records` ran beside it on 3 of them. Without the model, a run on an otherwise idle machine had taken 21 min 42 s. A run limited to 2 cores was not made.
+A whole `.ci/run` on a clean clone with an empty home folder took 34 min 26 s of wall time and 249 min of CPU time on 8 cores, on an otherwise idle machine, which is over the 30 minutes that CI aims at. The rows of the low-voltage write path add about 35 CPU minutes, most of them the 207 runs of `cell_write_mc`, and one run of `cell_margin_mc` at `tt` now takes 50 s of CPU against the 27.5 s above, a rise that is not yet explained (swapping the bench buffer or the read wordline driver back alone gave 48 s each). A run limited to 2 cores was not made.
 
 ## Open items
 
-Everything that is not met or not built yet is listed in signoff/pending with its reason, and `make test` prints it. The list is empty: every row of the specification and every project row is met, and the model, its comparison with the transistors, both circuit faults, the layout fault and the datasheet are built.
+Everything that is not met or not built yet is listed in signoff/pending with its reason, and `make test` prints it. Every row of the specification and every project row is met. The pending rows are the parts of the low-voltage mode and the array that are not built yet: the read path below 0.8 V with the rows of the whole column at 0.6 V and 0.7 V, the model and records below 0.8 V, and the 64 by 32 array.
 
 These are known and recorded, and bind no row:
 - At 0.7 V, below the supply range, the latch does not open within the 5 ns strobe pulse at `ss_cold` and `fs_cold`, so those reads fail (doc/design_notes.rst and doc/records/records.rst). The stretch read at 0.7 V is held at `tt` only, where it passes.
 - The read energy at fs, 70 C is 0.507 pJ at 0.9 V and 0.575 pJ at 1.0 V, where no row binds it (doc/design_notes.rst, Crossings).
-- A CI run limited to 2 cores has not been made.
+- A CI run limited to 2 cores has not been made, and the clean-clone CI run takes 34 min 26 s on 8 cores, over its 30-minute aim.
+- The latch of the extracted periphery opens in 4.59 ns of the 5 ns strobe pulse at `ss_cold` (signoff/periphery.toml), against 3.39 ns before the write assist was drawn into the periphery. The row is met, and the cause has not been analysed.
+- The wordline drivers fall in about 22 ns at `ss_cold`, 0.6 V, against an aim of 3 ns (doc/design_notes.rst, Low-voltage write path), so WE is held 20 ns past the write select at 0.6 V.
+- The kick reaches 195 mV to 207 mV at 0.7 V and 0.75 V at `sf_cold` (a scratch run of `cell_write_mc`), above the 200 mV at which `cell_disturb` holds unselected cells. The disturb row binds 0.6 V only.
