@@ -2,10 +2,7 @@ cell_margin_mc: '1' margin and '0' slack of one 9T cell against 63 leaking cells
 
 .include timing.inc
 .include lib/drive.spice
-.include lib/row_load.spice
-
-* the 63 unselected cells all hold this value
-.param background = 0
+.include lib/port_load.spice
 
 * supplies
 vcolumn vpwr 0 {vdd}
@@ -29,6 +26,7 @@ vbench vpwr_bench 0 {vdd}
 .csparam t_check1 = {t_data}
 .csparam t_written = {t_release2}
 .csparam t_check2 = {tstop - 0.2n}
+.csparam vsupply = {vdd}
 
 vpchb pchb_in 0 pwl(0 0
 + {t_release1} 0 {t_release1 + tedge} {vdd} {t_latch1 + 2n} {vdd} {t_latch1 + 2n + tedge} 0
@@ -52,73 +50,77 @@ xdrive_wwl wwl_in wwl vpwr_bench 0 drive
 
 * read wordline, with the other 31 cells of the row
 xwl rin rwl vpwr_wl 0 wl_driver
-xrow rwl 0 vpwr 0 row_load
+xrow rwl vpwr 0 row_port_load
 
 * selected cell and the 63 unselected cells
+* the unselected cells keep only their read port and access devices, and the control section
+* switches their Q and QB between the two backgrounds through vbackground and vbackground_bar
 xcell rbl wbl wblb rwl wwl vpwr 0 bitcell9t
-xload1 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload2 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload3 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload4 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload5 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload6 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload7 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload8 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload9 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload10 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload11 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload12 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload13 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload14 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload15 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload16 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload17 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload18 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload19 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload20 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload21 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload22 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload23 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload24 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload25 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload26 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload27 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload28 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload29 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload30 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload31 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload32 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload33 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload34 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload35 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload36 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload37 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload38 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload39 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload40 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload41 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload42 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload43 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload44 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload45 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload46 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload47 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload48 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload49 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload50 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload51 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload52 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload53 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload54 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload55 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload56 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload57 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload58 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload59 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload60 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload61 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload62 rbl wbl wblb 0 0 vpwr 0 bitcell9t
-xload63 rbl wbl wblb 0 0 vpwr 0 bitcell9t
+vbackground q_load 0 0
+vbackground_bar qb_load 0 {vdd}
+xload1 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload2 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload3 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload4 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload5 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload6 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload7 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload8 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload9 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload10 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload11 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload12 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload13 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload14 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload15 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload16 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload17 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload18 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload19 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload20 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload21 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload22 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload23 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload24 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload25 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload26 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload27 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload28 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload29 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload30 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload31 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload32 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload33 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload34 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload35 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload36 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload37 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload38 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload39 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload40 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload41 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload42 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload43 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload44 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload45 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload46 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload47 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload48 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload49 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload50 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload51 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload52 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload53 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload54 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload55 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload56 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload57 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload58 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload59 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload60 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload61 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload62 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload63 rbl wbl wblb 0 0 q_load qb_load 0 column_port
 
 * read bitline wire of the drawn column, 33.7 fF in its extraction (signoff run signoff/column.toml)
 crbl_wire rbl 0 33.7f
@@ -139,72 +141,9 @@ rprobe probe rbl 1e12
 * cell states; the latch starts at 0 so that the first read must flip it
 .ic v(xcell.q) = {vdd} v(xcell.qb) = 0
 .ic v(xlatch.n) = {vdd}
-.ic v(xload1.q) = {vdd * background} v(xload1.qb) = {vdd * (1 - background)}
-.ic v(xload2.q) = {vdd * background} v(xload2.qb) = {vdd * (1 - background)}
-.ic v(xload3.q) = {vdd * background} v(xload3.qb) = {vdd * (1 - background)}
-.ic v(xload4.q) = {vdd * background} v(xload4.qb) = {vdd * (1 - background)}
-.ic v(xload5.q) = {vdd * background} v(xload5.qb) = {vdd * (1 - background)}
-.ic v(xload6.q) = {vdd * background} v(xload6.qb) = {vdd * (1 - background)}
-.ic v(xload7.q) = {vdd * background} v(xload7.qb) = {vdd * (1 - background)}
-.ic v(xload8.q) = {vdd * background} v(xload8.qb) = {vdd * (1 - background)}
-.ic v(xload9.q) = {vdd * background} v(xload9.qb) = {vdd * (1 - background)}
-.ic v(xload10.q) = {vdd * background} v(xload10.qb) = {vdd * (1 - background)}
-.ic v(xload11.q) = {vdd * background} v(xload11.qb) = {vdd * (1 - background)}
-.ic v(xload12.q) = {vdd * background} v(xload12.qb) = {vdd * (1 - background)}
-.ic v(xload13.q) = {vdd * background} v(xload13.qb) = {vdd * (1 - background)}
-.ic v(xload14.q) = {vdd * background} v(xload14.qb) = {vdd * (1 - background)}
-.ic v(xload15.q) = {vdd * background} v(xload15.qb) = {vdd * (1 - background)}
-.ic v(xload16.q) = {vdd * background} v(xload16.qb) = {vdd * (1 - background)}
-.ic v(xload17.q) = {vdd * background} v(xload17.qb) = {vdd * (1 - background)}
-.ic v(xload18.q) = {vdd * background} v(xload18.qb) = {vdd * (1 - background)}
-.ic v(xload19.q) = {vdd * background} v(xload19.qb) = {vdd * (1 - background)}
-.ic v(xload20.q) = {vdd * background} v(xload20.qb) = {vdd * (1 - background)}
-.ic v(xload21.q) = {vdd * background} v(xload21.qb) = {vdd * (1 - background)}
-.ic v(xload22.q) = {vdd * background} v(xload22.qb) = {vdd * (1 - background)}
-.ic v(xload23.q) = {vdd * background} v(xload23.qb) = {vdd * (1 - background)}
-.ic v(xload24.q) = {vdd * background} v(xload24.qb) = {vdd * (1 - background)}
-.ic v(xload25.q) = {vdd * background} v(xload25.qb) = {vdd * (1 - background)}
-.ic v(xload26.q) = {vdd * background} v(xload26.qb) = {vdd * (1 - background)}
-.ic v(xload27.q) = {vdd * background} v(xload27.qb) = {vdd * (1 - background)}
-.ic v(xload28.q) = {vdd * background} v(xload28.qb) = {vdd * (1 - background)}
-.ic v(xload29.q) = {vdd * background} v(xload29.qb) = {vdd * (1 - background)}
-.ic v(xload30.q) = {vdd * background} v(xload30.qb) = {vdd * (1 - background)}
-.ic v(xload31.q) = {vdd * background} v(xload31.qb) = {vdd * (1 - background)}
-.ic v(xload32.q) = {vdd * background} v(xload32.qb) = {vdd * (1 - background)}
-.ic v(xload33.q) = {vdd * background} v(xload33.qb) = {vdd * (1 - background)}
-.ic v(xload34.q) = {vdd * background} v(xload34.qb) = {vdd * (1 - background)}
-.ic v(xload35.q) = {vdd * background} v(xload35.qb) = {vdd * (1 - background)}
-.ic v(xload36.q) = {vdd * background} v(xload36.qb) = {vdd * (1 - background)}
-.ic v(xload37.q) = {vdd * background} v(xload37.qb) = {vdd * (1 - background)}
-.ic v(xload38.q) = {vdd * background} v(xload38.qb) = {vdd * (1 - background)}
-.ic v(xload39.q) = {vdd * background} v(xload39.qb) = {vdd * (1 - background)}
-.ic v(xload40.q) = {vdd * background} v(xload40.qb) = {vdd * (1 - background)}
-.ic v(xload41.q) = {vdd * background} v(xload41.qb) = {vdd * (1 - background)}
-.ic v(xload42.q) = {vdd * background} v(xload42.qb) = {vdd * (1 - background)}
-.ic v(xload43.q) = {vdd * background} v(xload43.qb) = {vdd * (1 - background)}
-.ic v(xload44.q) = {vdd * background} v(xload44.qb) = {vdd * (1 - background)}
-.ic v(xload45.q) = {vdd * background} v(xload45.qb) = {vdd * (1 - background)}
-.ic v(xload46.q) = {vdd * background} v(xload46.qb) = {vdd * (1 - background)}
-.ic v(xload47.q) = {vdd * background} v(xload47.qb) = {vdd * (1 - background)}
-.ic v(xload48.q) = {vdd * background} v(xload48.qb) = {vdd * (1 - background)}
-.ic v(xload49.q) = {vdd * background} v(xload49.qb) = {vdd * (1 - background)}
-.ic v(xload50.q) = {vdd * background} v(xload50.qb) = {vdd * (1 - background)}
-.ic v(xload51.q) = {vdd * background} v(xload51.qb) = {vdd * (1 - background)}
-.ic v(xload52.q) = {vdd * background} v(xload52.qb) = {vdd * (1 - background)}
-.ic v(xload53.q) = {vdd * background} v(xload53.qb) = {vdd * (1 - background)}
-.ic v(xload54.q) = {vdd * background} v(xload54.qb) = {vdd * (1 - background)}
-.ic v(xload55.q) = {vdd * background} v(xload55.qb) = {vdd * (1 - background)}
-.ic v(xload56.q) = {vdd * background} v(xload56.qb) = {vdd * (1 - background)}
-.ic v(xload57.q) = {vdd * background} v(xload57.qb) = {vdd * (1 - background)}
-.ic v(xload58.q) = {vdd * background} v(xload58.qb) = {vdd * (1 - background)}
-.ic v(xload59.q) = {vdd * background} v(xload59.qb) = {vdd * (1 - background)}
-.ic v(xload60.q) = {vdd * background} v(xload60.qb) = {vdd * (1 - background)}
-.ic v(xload61.q) = {vdd * background} v(xload61.qb) = {vdd * (1 - background)}
-.ic v(xload62.q) = {vdd * background} v(xload62.qb) = {vdd * (1 - background)}
-.ic v(xload63.q) = {vdd * background} v(xload63.qb) = {vdd * (1 - background)}
 
 .tran 200p {tstop}
-.save v(rbl) v(rbx) v(dout) v(strobe) v(rin) v(rwl) v(vpwr) v(xcell.q)
+.save v(rbl) v(rbx) v(dout) v(strobe) v(rin) v(rwl) v(vpwr) v(xcell.q) v(q_load) v(probe)
 
 .control
 let errors = 0
@@ -213,13 +152,20 @@ let slack_min = 1e3
 let zero_max = 0
 let latch_max = 0
 
+* alter switches the background without a reset, which would read the PDK again, and .ic still applies at every run
 let background = 0
 while background < 2
-  alterparam background = $&background
-  reset
+  let q_level = background * vsupply
+  let qb_level = (1 - background) * vsupply
+  alter vbackground dc = $&q_level
+  alter vbackground_bar dc = $&qb_level
   run
   let vsup = v(vpwr)[0]
   let half = vsup / 2
+  let q_start = v(xcell.q)[0]
+  let dout_start = v(dout)[0]
+  let q_load_start = v(q_load)[0]
+  echo "background $&background starts with q at $&q_start V, dout at $&dout_start V and the unselected q at $&q_load_start V"
 
   meas tran t_open_one when v(strobe)=$&half rise=1
   meas tran t_latch_one when v(strobe)=$&half fall=1
@@ -284,10 +230,21 @@ end
 
 * trip point of the same read buffer, RBL forced through the probe
 * 8 mV steps at 0.8 V move the interpolated trip point by under 1 mV and take a fifth of the time of 2 mV steps
+* each point takes about 24 iterations, so 32 mV steps find the crossing first, and only the 8 mV
+* points of the three coarse steps around it are run, which are points of the whole 8 mV sweep
 alter rprobe = 1
 let sweep_start = 0.25 * vsup
-let sweep_step = vsup / 100
-dc vprobe $&sweep_start $&vsup $&sweep_step
+let coarse_step = vsup / 25
+dc vprobe $&sweep_start $&vsup $&coarse_step
+let half = v(vpwr)[0] / 2
+meas dc probe_coarse find v(probe) when v(rbx)=$&half cross=1
+
+* each analysis opens a plot of its own, where the vectors of the one before are out of reach
+let sweep_step = v(vpwr)[0] / 100
+let coarse_index = floor((probe_coarse / v(vpwr)[0] - 0.25) * 25)
+let fine_start = (0.25 + (coarse_index - 1) / 25) * v(vpwr)[0]
+let fine_stop = fine_start + 12 * sweep_step
+dc vprobe $&fine_start $&fine_stop $&sweep_step
 let half = v(vpwr)[0] / 2
 meas dc trip find v(rbl) when v(rbx)=$&half cross=1
 
