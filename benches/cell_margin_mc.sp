@@ -53,74 +53,74 @@ xwl rin rwl vpwr_wl 0 wl_driver
 xrow rwl vpwr 0 row_port_load
 
 * selected cell and the 63 unselected cells
-* the unselected cells keep only their read port and access devices, and the control section
+* the unselected cells keep only their read port, and the control section
 * switches their Q and QB between the two backgrounds through vbackground and vbackground_bar
 xcell rbl wbl wblb rwl wwl vpwr 0 bitcell9t
 vbackground q_load 0 0
 vbackground_bar qb_load 0 {vdd}
-xload1 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload2 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload3 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload4 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload5 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload6 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload7 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload8 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload9 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload10 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload11 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload12 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload13 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload14 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload15 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload16 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload17 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload18 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload19 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload20 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload21 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload22 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload23 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload24 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload25 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload26 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload27 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload28 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload29 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload30 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload31 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload32 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload33 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload34 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload35 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload36 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload37 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload38 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload39 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload40 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload41 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload42 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload43 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload44 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload45 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload46 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload47 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload48 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload49 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload50 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload51 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload52 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload53 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload54 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload55 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload56 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload57 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload58 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload59 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload60 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload61 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload62 rbl wbl wblb 0 0 q_load qb_load 0 column_port
-xload63 rbl wbl wblb 0 0 q_load qb_load 0 column_port
+xload1 rbl 0 q_load qb_load 0 read_port
+xload2 rbl 0 q_load qb_load 0 read_port
+xload3 rbl 0 q_load qb_load 0 read_port
+xload4 rbl 0 q_load qb_load 0 read_port
+xload5 rbl 0 q_load qb_load 0 read_port
+xload6 rbl 0 q_load qb_load 0 read_port
+xload7 rbl 0 q_load qb_load 0 read_port
+xload8 rbl 0 q_load qb_load 0 read_port
+xload9 rbl 0 q_load qb_load 0 read_port
+xload10 rbl 0 q_load qb_load 0 read_port
+xload11 rbl 0 q_load qb_load 0 read_port
+xload12 rbl 0 q_load qb_load 0 read_port
+xload13 rbl 0 q_load qb_load 0 read_port
+xload14 rbl 0 q_load qb_load 0 read_port
+xload15 rbl 0 q_load qb_load 0 read_port
+xload16 rbl 0 q_load qb_load 0 read_port
+xload17 rbl 0 q_load qb_load 0 read_port
+xload18 rbl 0 q_load qb_load 0 read_port
+xload19 rbl 0 q_load qb_load 0 read_port
+xload20 rbl 0 q_load qb_load 0 read_port
+xload21 rbl 0 q_load qb_load 0 read_port
+xload22 rbl 0 q_load qb_load 0 read_port
+xload23 rbl 0 q_load qb_load 0 read_port
+xload24 rbl 0 q_load qb_load 0 read_port
+xload25 rbl 0 q_load qb_load 0 read_port
+xload26 rbl 0 q_load qb_load 0 read_port
+xload27 rbl 0 q_load qb_load 0 read_port
+xload28 rbl 0 q_load qb_load 0 read_port
+xload29 rbl 0 q_load qb_load 0 read_port
+xload30 rbl 0 q_load qb_load 0 read_port
+xload31 rbl 0 q_load qb_load 0 read_port
+xload32 rbl 0 q_load qb_load 0 read_port
+xload33 rbl 0 q_load qb_load 0 read_port
+xload34 rbl 0 q_load qb_load 0 read_port
+xload35 rbl 0 q_load qb_load 0 read_port
+xload36 rbl 0 q_load qb_load 0 read_port
+xload37 rbl 0 q_load qb_load 0 read_port
+xload38 rbl 0 q_load qb_load 0 read_port
+xload39 rbl 0 q_load qb_load 0 read_port
+xload40 rbl 0 q_load qb_load 0 read_port
+xload41 rbl 0 q_load qb_load 0 read_port
+xload42 rbl 0 q_load qb_load 0 read_port
+xload43 rbl 0 q_load qb_load 0 read_port
+xload44 rbl 0 q_load qb_load 0 read_port
+xload45 rbl 0 q_load qb_load 0 read_port
+xload46 rbl 0 q_load qb_load 0 read_port
+xload47 rbl 0 q_load qb_load 0 read_port
+xload48 rbl 0 q_load qb_load 0 read_port
+xload49 rbl 0 q_load qb_load 0 read_port
+xload50 rbl 0 q_load qb_load 0 read_port
+xload51 rbl 0 q_load qb_load 0 read_port
+xload52 rbl 0 q_load qb_load 0 read_port
+xload53 rbl 0 q_load qb_load 0 read_port
+xload54 rbl 0 q_load qb_load 0 read_port
+xload55 rbl 0 q_load qb_load 0 read_port
+xload56 rbl 0 q_load qb_load 0 read_port
+xload57 rbl 0 q_load qb_load 0 read_port
+xload58 rbl 0 q_load qb_load 0 read_port
+xload59 rbl 0 q_load qb_load 0 read_port
+xload60 rbl 0 q_load qb_load 0 read_port
+xload61 rbl 0 q_load qb_load 0 read_port
+xload62 rbl 0 q_load qb_load 0 read_port
+xload63 rbl 0 q_load qb_load 0 read_port
 
 * read bitline wire of the drawn column, 33.7 fF in its extraction (signoff run signoff/column.toml)
 crbl_wire rbl 0 33.7f

@@ -77,9 +77,8 @@ set load_netlist [file join $root benches lib port_load.spice]
 
 test "load devices match bitcell9t" {
     set compared [compare_loads $cell_netlist $load_netlist]
-    # column_port has five devices and row_port three
-    if {$compared != 8} {
-        error "compared $compared devices, expected 8"
+    if {$compared != 3} {
+        error "compared $compared devices, expected 3"
     }
 }
 
@@ -88,13 +87,13 @@ test "a load device of another width is refused" {
     set channel [open $load_netlist r]
     set text [read $channel]
     close $channel
-    set text [regsub {(XMAR [^\n]*) W=1.26} $text {\1 W=1.0}]
+    set text [regsub {(XMN3 [^\n]*) W=1.0} $text {\1 W=0.5}]
     set channel [open $garbled w]
     puts -nonewline $channel $text
     close $channel
     set failed [catch {compare_loads $cell_netlist $garbled} message]
     file delete $garbled
-    if {!$failed || ![string match "*XMAR has w=1.0*" $message]} {
+    if {!$failed || ![string match "*XMN3 has w=0.5*" $message]} {
         error "not refused: $message"
     }
 }

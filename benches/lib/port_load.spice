@@ -1,26 +1,11 @@
 * loads of cell_margin_mc, reduced from bitcell9t
 
-* An unselected cell reaches RBL only through its read port, and WBL and WBLB only through its access
-* devices, while its core just holds Q and QB. These subcircuits keep those devices with Q and QB as
-* ports, and tests/test_loads.tcl checks them against build/spice/bitcell9t.spice.
+* A cell that is not written reaches RBL and RWL only through its read port, while its core just holds
+* Q and QB. These subcircuits keep the read port with Q and QB as ports, and tests/test_loads.tcl checks
+* it against build/spice/bitcell9t.spice. The access devices are left out, because the bench writes
+* its selected cell from a bench buffer, which the junctions of 63 unselected cells do not slow.
 
-.subckt column_port RBL WBL WBLB RWL WWL Q QB VSS
-* access devices, sized as in bitcell9t
-XMAL WBL WWL Q VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMAR WBLB WWL QB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* read port, sized as in bitcell9t
-XMN1 RBL RWL X VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1.0 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMN2 X QB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1.0 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMN3 X Q RWL VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1.0 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-.ends
-
-* a cell of the selected row holds 1 with WWL low, so its access devices and core never reach RWL
-.subckt row_port RBL RWL Q QB VSS
+.subckt read_port RBL RWL Q QB VSS
 * read port, sized as in bitcell9t
 XMN1 RBL RWL X VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1.0 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -32,37 +17,37 @@ XMN3 X Q RWL VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1.0 nf=1 ad='int((nf+1)/2)
 
 * RWL load of the 31 other cells of the selected row, in place of row_load
 .subckt row_port_load RWL VDD VSS
-x0 VDD RWL VDD VSS VSS row_port
-x1 VDD RWL VDD VSS VSS row_port
-x2 VDD RWL VDD VSS VSS row_port
-x3 VDD RWL VDD VSS VSS row_port
-x4 VDD RWL VDD VSS VSS row_port
-x5 VDD RWL VDD VSS VSS row_port
-x6 VDD RWL VDD VSS VSS row_port
-x7 VDD RWL VDD VSS VSS row_port
-x8 VDD RWL VDD VSS VSS row_port
-x9 VDD RWL VDD VSS VSS row_port
-x10 VDD RWL VDD VSS VSS row_port
-x11 VDD RWL VDD VSS VSS row_port
-x12 VDD RWL VDD VSS VSS row_port
-x13 VDD RWL VDD VSS VSS row_port
-x14 VDD RWL VDD VSS VSS row_port
-x15 VDD RWL VDD VSS VSS row_port
-x16 VDD RWL VDD VSS VSS row_port
-x17 VDD RWL VDD VSS VSS row_port
-x18 VDD RWL VDD VSS VSS row_port
-x19 VDD RWL VDD VSS VSS row_port
-x20 VDD RWL VDD VSS VSS row_port
-x21 VDD RWL VDD VSS VSS row_port
-x22 VDD RWL VDD VSS VSS row_port
-x23 VDD RWL VDD VSS VSS row_port
-x24 VDD RWL VDD VSS VSS row_port
-x25 VDD RWL VDD VSS VSS row_port
-x26 VDD RWL VDD VSS VSS row_port
-x27 VDD RWL VDD VSS VSS row_port
-x28 VDD RWL VDD VSS VSS row_port
-x29 VDD RWL VDD VSS VSS row_port
-x30 VDD RWL VDD VSS VSS row_port
+x0 VDD RWL VDD VSS VSS read_port
+x1 VDD RWL VDD VSS VSS read_port
+x2 VDD RWL VDD VSS VSS read_port
+x3 VDD RWL VDD VSS VSS read_port
+x4 VDD RWL VDD VSS VSS read_port
+x5 VDD RWL VDD VSS VSS read_port
+x6 VDD RWL VDD VSS VSS read_port
+x7 VDD RWL VDD VSS VSS read_port
+x8 VDD RWL VDD VSS VSS read_port
+x9 VDD RWL VDD VSS VSS read_port
+x10 VDD RWL VDD VSS VSS read_port
+x11 VDD RWL VDD VSS VSS read_port
+x12 VDD RWL VDD VSS VSS read_port
+x13 VDD RWL VDD VSS VSS read_port
+x14 VDD RWL VDD VSS VSS read_port
+x15 VDD RWL VDD VSS VSS read_port
+x16 VDD RWL VDD VSS VSS read_port
+x17 VDD RWL VDD VSS VSS read_port
+x18 VDD RWL VDD VSS VSS read_port
+x19 VDD RWL VDD VSS VSS read_port
+x20 VDD RWL VDD VSS VSS read_port
+x21 VDD RWL VDD VSS VSS read_port
+x22 VDD RWL VDD VSS VSS read_port
+x23 VDD RWL VDD VSS VSS read_port
+x24 VDD RWL VDD VSS VSS read_port
+x25 VDD RWL VDD VSS VSS read_port
+x26 VDD RWL VDD VSS VSS read_port
+x27 VDD RWL VDD VSS VSS read_port
+x28 VDD RWL VDD VSS VSS read_port
+x29 VDD RWL VDD VSS VSS read_port
+x30 VDD RWL VDD VSS VSS read_port
 
 * wire of 31 drawn cells, 1.60 fF a cell in the extracted tile (signoff run signoff/tile8.toml)
 cwire_rwl RWL VSS 49.6f
