@@ -194,6 +194,23 @@ Periphery standby current
    the least '1' margin from 128 mV to 162 mV (``column_rw --corner
    fs_cold --at vdd=0.8 --at temp=70``, schematic column).
 
+Latch opening grown by the output load
+   With the write assist drawn into the periphery, the latch of the
+   extracted periphery opened in 4.59 ns of the 5 ns strobe pulse at
+   ``ss_cold`` against 3.39 ns before (``signoff sim
+   signoff/periphery.toml periphery_read --corner ss_cold``). The
+   assist is not the cause. The bench buffer was re-sized at the same
+   time for 0.6 V (lvt 16/0.35 at its input in place of 2/0.35 and
+   1/0.15), and the testbenches load DOUT with one such buffer as the
+   next stage, so DOUT now drives about 11 um2 of gate in place of
+   0.85 um2 besides its 20 fF of global data line. With the former
+   buffer as the DOUT load alone, on the same extracted periphery, the
+   latch opens in 3.36 ns at ``ss_cold`` and at most 3.36 ns over the
+   five corners (scratch copy of ``periphery_read``, ``signoff sim
+   signoff/periphery.toml periphery_read``). The DOUT load of the
+   testbenches is to be set back to a next stage of realistic size
+   with the latch's re-sizing for the low-voltage read path.
+
 Slow mismatch run
    The first ``cell_margin_mc`` took 10 to 16 s of CPU a run, mostly in
    two extra transients, whose ``reset`` re-parses the deck, and a DC
@@ -597,3 +614,84 @@ CI time
    250 s each and one fault run. A clean-clone run of ``.ci/run`` took
    33 min 9 s on 8 cores with 177 min of CPU time, with ``make
    records`` running on 3 cores beside it.
+
+Verification budget
+-------------------
+
+A clean-clone run of ``.ci/run`` with an empty home folder took 29 min
+50 s of wall time and 214.8 min of CPU time (210.5 min user, 4.3 min
+system) on 8 cores (``time bash .ci/run``, commit 0470443), which
+makes 107 CPU minutes the budget of the run. From the run folders of
+that sign-off, ``cell_margin_mc`` took 102 of those minutes (301 runs),
+``column_rw`` 65 (18 runs), ``cell_write_mc`` 26 (207 runs) and
+``model_access`` 14 (5 runs), and every other testbench about 4. Each
+testbench was then changed as below and checked against its old form
+with nominal devices before the old form went.
+
+Slow mismatch run, again
+   One nominal run of ``cell_margin_mc`` took 16.3 to 17.4 s of CPU at
+   ``ss_cold`` and ``tt`` (``/usr/bin/time ngspice -b run.sp`` on the
+   deck of ``signoff sim signoff/rocky.toml cell_margin_mc --corner C
+   --samples 0``, with one other ngspice running). Each transient had
+   about 980 time points, and the time went into the 567 devices of the
+   63 unselected cells, the 279 of the row load, and two resets that
+   read the PDK again. The unselected cells are now their read ports
+   alone, with Q and QB driven by two sources that ``alter`` switches
+   between the backgrounds, and the 31 cells of the row are their read
+   ports and the 49.6 fF RWL wire. The deck loads the PDK once. With the
+   unselected cells reduced to read port and access devices, a run took
+   12.1 s and the '0' slack at ``ss_cold`` was 17.365 ns (old
+   17.369 ns). Reducing the row load too gave 7.2 s and 17.388 ns, and
+   leaving out the access devices of the unselected cells, which only
+   load the write bitlines that a bench buffer drives, 5.1 s and
+   17.392 ns. The trip sweep spent 1,868 iterations, about 24 a point.
+   A 32 mV sweep now finds the crossing, and only the 8 mV points of
+   the three coarse steps around it are run, which gives the same trip
+   point in 803 iterations. Output steps of 400 ps and 1 ns moved the
+   '0' slack at ``ss_cold`` by 0.046 ns and 0.107 ns and were not taken.
+   tests/test_loads.tcl checks the reduced loads against bitcell9t's
+   devices.
+
+   ================ ============ ============ ============ ============ ============ ============
+   Figure           ss_cold old  ss_cold new  fs_cold old  fs_cold new  tt old       tt new
+   ================ ============ ============ ============ ============ ============ ============
+   bit_errors       0            0            0            0            0            0
+   margin_one_v     0.320184     0.32018      0.201071     0.20142      0.27949      0.27948
+   zero_slack_ns    17.3686      17.392       21.5444      21.524       23.527       23.526
+   zero_cross_ns    10.3724      10.38        7.3516       7.3703       5.3333       5.3319
+   latch_ns         3.76309      3.7631       2.9827       2.9801       2.22961      2.2296
+   one_level_v      0.80923      0.80923      0.815029     0.81504      0.813747     0.81374
+   trip_v           0.489046     0.48905      0.613958     0.61361      0.534258     0.53426
+   ================ ============ ============ ============ ============ ============ ============
+
+   Ten mismatch samples at ``ss_cold`` (``--samples 10``) of the deck
+   with read port and access devices gave a '1' margin of 318.8 mV with
+   a sigma of 5.0 mV before and 321.7 mV with 5.1 mV after, and a '0'
+   slack of 17.30 ns with 0.45 ns before and 17.33 ns with 0.44 ns
+   after. The samples do not pair up, because the devices are drawn in
+   another order.
+
+Testbench hazard, plots
+   After the trip sweep was split in two, the second ``dc`` line failed
+   with 'RHS ... invalid' and '&half: no such variable', and the run was
+   void. Each analysis opens its own plot, and a vector made with
+   ``let`` in one plot is out of reach in the next. Only vectors made
+   before the first analysis stay visible. The testbench takes the
+   sweep window from ``v(vpwr)`` of the coarse sweep and computes the
+   half-supply again after each sweep.
+
+Background without reset
+   ``alter`` on the two background sources replaces ``alterparam`` with
+   ``reset``, and the ``.ic`` of the selected cell and of the latch
+   still set the start of the second transient. With both ``.ic`` lines
+   reversed in a scratch copy, both runs started at Q = 0 and
+   DOUT = VDD (``cell_margin_mc --corner ss_cold``). The testbench
+   prints Q, DOUT and the unselected cells' Q at the start of each run.
+
+Circuit fault through the reduced loads
+   The unselected cells are no longer bitcell9t, so a schematic fault
+   reaches only the selected cell. The N3 source tied to VSS still gives
+   2 wrong reads of '1' (``signoff sim signoff/rocky.toml cell_margin_mc
+   --corner tt --samples 0`` with tests/faults/n3_source_vss.patch
+   applied to a copy).
+
