@@ -2,7 +2,7 @@ cell_write_mc: one 9T cell written 0 then 1 through the write driver and assist,
 
 .include timing.inc
 .include lib/drive.spice
-.include lib/row_load.spice
+.include lib/wwl_row_load.spice
 
 * supplies
 vcolumn vpwr 0 {vdd}
@@ -40,9 +40,9 @@ xdrive_we we_in we vpwr_bench 0 drive
 xdrive_wa wa_in wa vpwr_bench 0 drive
 xdrive_win win_in win vpwr_bench 0 drive
 
-* write wordline of row 63, with the other 31 cells of the row
+* write wordline of row 63, with the load of the other 31 cells of the row
 xwwl win wwl vpwr_wl 0 wwl_driver
-xrow 0 wwl vpwr 0 row_load
+xrow wwl vpwr 0 wwl_row_load
 
 * write driver and assist
 xwrite we d wbl wblb vssw vpwr 0 write_driver
@@ -188,6 +188,8 @@ xaccess_wblb63 wblb 0 vpwr 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 nf=1 ad=0.179
 * cell holds 1
 .ic v(xcell.q) = {vdd} v(xcell.qb) = 0
 
+* klu is about a tenth faster on this testbench, with the same figures
+.option klu
 .tran 200p {tstop}
 .save v(win) v(wwl) v(we) v(wa) v(wbl) v(wblb) v(vssw) v(xcell.q) v(xcell.qb) v(vpwr)
 
