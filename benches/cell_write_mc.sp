@@ -22,6 +22,7 @@ vbench vpwr_bench 0 {vdd}
 .csparam t_write2 = {t2}
 .csparam t_end = {tstop}
 .csparam pulse = {twrite}
+.csparam gap = {tgap}
 
 vd d_in 0 pwl(0 {vdd} {t1} {vdd} {t1 + tedge} 0 {t2} 0 {t2 + tedge} {vdd})
 vwe we_in 0 pwl(0 0
@@ -197,8 +198,10 @@ xaccess_wblb63 wblb 0 vpwr 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 nf=1 ad=0.179
 * a failed meas keeps the value that its name held before, so every measure that can fail
 * is given -1 first and its result is used only when it is positive
 let slack_min = 1e3
-let kick_max = -1e3
+let floor_min = 1e3
+let ceiling_max = -1e3
 let kick_end_min = 1e3
+let lifted_gap_min = 1e3
 let recovery_max = 0
 let flip_max = 0
 let rise_max = 0
@@ -286,9 +289,9 @@ while write < 3
     let rise_max = 1
   end
 
-  * depth of the low bitline below VSS while the wordline is up, deepest and at its fall
+  * depth of the low bitline below VSS, deepest while the wordline is up and at its fall
   * where WE starts to fall first, the driver lets go of the bitline and couples it down, so the
-  * depth is taken up to the earlier of the two
+  * write's depth is taken up to the earlier of the two
   let t_end_pulse = t_deselect
   if t_fall > 0
     let t_end_pulse = t_fall
@@ -297,12 +300,19 @@ while write < 3
     let t_end_pulse = t_disable
   end
   meas tran low_min min v($low) from=$&t_start to=$&t_end_pulse
-  if -low_min > kick_max
-    let kick_max = -low_min
+  if -low_min < floor_min
+    let floor_min = -low_min
   end
   meas tran low_end find v($low) at=$&t_end_pulse
   if -low_end < kick_end_min
     let kick_end_min = -low_end
+  end
+
+  * the bitline floats at its kicked level from WE's fall to the next write, and unselected cells
+  * see its deepest level over that whole time
+  meas tran low_deepest min v($low) from=$&t_start to=$&t_next
+  if -low_deepest > ceiling_max
+    let ceiling_max = -low_deepest
   end
 
   * low bitline within 5 % of VDD from WE, before the footer may open
@@ -334,22 +344,32 @@ while write < 3
     if recovery > recovery_max
       let recovery_max = recovery
     end
+
+    * level of the node written high when the next row select may start a read
+    let t_gap = t_deselect + gap
+    meas tran lifted_gap find v($lifted) at=$&t_gap
+    if lifted_gap < lifted_gap_min
+      let lifted_gap_min = lifted_gap
+    end
   end
 
   let flip_ns = (t_flip - t_rise) * 1e9
   let slack_ns = (t_fall - t_flip) * 1e9
   let kick_mv = -low_min * 1e3
   let kick_end_mv = -low_end * 1e3
+  let deepest_mv = -low_deepest * 1e3
   let recovery_ns = recovery * 1e9
-  echo "write $&write of $&expect on $low: slack $&slack_ns ns, flip $&flip_ns ns after wwl, kick $&kick_mv mV, $&kick_end_mv mV at the end, recovery $&recovery_ns ns"
+  echo "write $&write of $&expect on $low: slack $&slack_ns ns, flip $&flip_ns ns after wwl, kick $&kick_mv mV, $&kick_end_mv mV at the end, $&deepest_mv mV until the next write, recovery $&recovery_ns ns"
   let write = write + 1
 end
 
 let write_slack_ns = slack_min * 1e9
-let kick_mv = kick_max * 1e3
+let kick_floor_mv = floor_min * 1e3
+let kick_ceiling_mv = ceiling_max * 1e3
 let kick_end_mv = kick_end_min * 1e3
 echo "write_slack_ns = $&write_slack_ns"
-echo "kick_mv = $&kick_mv"
+echo "kick_floor_mv = $&kick_floor_mv"
+echo "kick_ceiling_mv = $&kick_ceiling_mv"
 echo "kick_end_mv = $&kick_end_mv"
 if failed = 0 & unrecovered = 0
   let recovery_ns = recovery_max * 1e9
@@ -360,6 +380,7 @@ end
 if failed = 0
   let flip_ns = flip_max * 1e9
   echo "flip_ns = $&flip_ns"
+  echo "lifted_gap_v = $&lifted_gap_min"
 end
 if unsettled = 0
   let settle_ns = settle_max * 1e9
