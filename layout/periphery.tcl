@@ -42,9 +42,9 @@ set device(MNWA) {nfet_01v8_lvt 6.0 0.35 1}
 set device(MPDL) {pfet_01v8_lvt 0.5 0.45 1}
 set device(MNDL) {nfet_01v8_lvt 1.0 0.35 1}
 set device(MPK) {pfet_01v8_lvt 1.0 0.35 1}
-set device(MNK) {nfet_01v8_lvt 2.0 0.35 1}
+set device(MNK) {nfet_01v8_lvt 6.0 0.35 1}
 set device(MNFOOTER) {nfet_01v8_lvt 14.0 0.5 1}
-set device(CK) {cap_mim_m3_1 3.9 6.4 1}
+set device(CK) {cap_mim_m3_1 3.9 7.4 1}
 
 # column pitch and the tile's vertical lines, which continue through the periphery
 set width $cell_width
