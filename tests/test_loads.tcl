@@ -1,4 +1,4 @@
-# the reduced loads of cell_margin_mc against the devices of the bitcell that they stand for
+# the reduced loads of cell_margin_mc and cell_write_mc against the devices of the bitcell that they stand for
 
 # every device of every subcircuit in a netlist, as model and parameters under subcircuit and device name
 proc subckt_devices {path} {
@@ -74,11 +74,35 @@ proc compare_loads {cell_path load_path} {
 
 set cell_netlist [file join $root build spice bitcell9t.spice]
 set load_netlist [file join $root benches lib port_load.spice]
+set wwl_netlist [file join $root benches lib wwl_row_load.spice]
 
 test "load devices match bitcell9t" {
     set compared [compare_loads $cell_netlist $load_netlist]
     if {$compared != 3} {
         error "compared $compared devices, expected 3"
+    }
+}
+
+test "write wordline load devices match bitcell9t" {
+    set compared [compare_loads $cell_netlist $wwl_netlist]
+    if {$compared != 4} {
+        error "compared $compared devices, expected 4"
+    }
+}
+
+test "a write wordline load device of another width is refused" {
+    close [file tempfile garbled wwl_row_load.spice]
+    set channel [open $wwl_netlist r]
+    set text [read $channel]
+    close $channel
+    set text [regsub {(XMAR [^\n]*) W=1.26} $text {\1 W=0.84}]
+    set channel [open $garbled w]
+    puts -nonewline $channel $text
+    close $channel
+    set failed [catch {compare_loads $cell_netlist $garbled} message]
+    file delete $garbled
+    if {!$failed || ![string match "*XMAR has w=0.84*" $message]} {
+        error "not refused: $message"
     }
 }
 
