@@ -189,7 +189,7 @@ xaccess_wblb63 wblb 0 vpwr 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 nf=1 ad=0.179
 * cell holds 1
 .ic v(xcell.q) = {vdd} v(xcell.qb) = 0
 
-* klu is about a tenth faster on this testbench, with the same figures
+* KLU takes about 4 % less CPU here than the default solver (2.30 s against 2.39 s a run at fs_cold, 0.6 V), with the same figures
 .option klu
 .tran 200p {tstop}
 .save v(win) v(wwl) v(we) v(wa) v(wbl) v(wblb) v(vssw) v(xcell.q) v(xcell.qb) v(vpwr)

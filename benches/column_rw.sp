@@ -118,6 +118,9 @@ xdrive_win63 win63_in win63 vpwr_bench 0 drive
 vprobe probe 0 0
 rprobe probe rbl 1e12
 
+* KLU takes a sixth less CPU than the default solver here (89.1 s against 107.6 s a run at tt), with the same figures
+.option klu
+
 * 500 ps output steps: against 100 ps the figures moved by under 0.5 mV and 15 ps at tt, at 2.4 times the speed
 .tran 500p {tstop}
 .save v(rbl) v(dout) v(strobe) v(pchb) v(we) v(rin0) v(rin63) v(rwl0) v(rwl63) v(vpwr)
@@ -139,8 +142,11 @@ let rwl_delay = 0
 
 let pattern = 0
 while pattern < 4
-  alterparam pattern = $&pattern
-  reset
+  * pattern 0 is the deck as loaded, so only the later patterns reload it
+  if pattern > 0
+    alterparam pattern = $&pattern
+    reset
+  end
   run
   let vsup = v(vpwr)[0]
   let half = vsup / 2

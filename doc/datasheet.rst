@@ -119,6 +119,19 @@ first turns off the footer between the write driver's pull-down stacks
 VSSW and the low write bitline below VSS. From 0.8 V up WA is held low
 and the footer stays on.
 
+An assisted write leaves its low write bitline below VSS. Once WE falls
+the driver lets go of both bitlines, and the low one floats at its
+kicked level until the next write. At 0.6 V with nominal devices the
+shallower write (WBLB, which carries 57.9 fF of wire against 37.1 fF on
+WBL) is kicked at least 130 mV below VSS, and the deepest level up to
+the next write is at most 187 mV, at the five corners (``signoff run
+signoff/rocky.toml``, rows ``assist_kick_floor_0v6`` and
+``assist_kick_ceiling_0v6``). With the MIM capacitor's low section
+against fs at 0 C and 70 C and its high section against sf at 0 C the
+kick spans 107 mV to 187 mV (``signoff run signoff/kick.toml``). The
+unselected cells on the kicked bitline are held by the static disturb
+rows, which take their hold margin with the bitline 200 mV below VSS.
+
 In standby every wordline and WE are low and PCHB stays low, so RBL is
 held at VDD and no node of the read path floats.
 
@@ -420,8 +433,13 @@ Mismatch
 
 The mismatch figures come from 100 fixed-seed samples of schematic
 transistors in ``signoff run signoff/rocky.toml``. ``cell_margin_mc``
-reads one bitcell9t against 63 leaking bitcell9t with the precharge,
-read buffer and latch, and ``snm_hold`` holds one bitcell9t.
+reads one bitcell9t with the precharge, read buffer and latch against
+the read ports of 63 leaking cells, whose storage nodes two sources set
+to the background pattern, and drives its RWL into the read ports of
+the 31 other cells of the row as one read port of multiplicity 31, which
+gives those 31 one mismatch draw. The devices of the cells that the
+testbench leaves out touch neither RBL nor RWL. ``snm_hold`` holds one
+bitcell9t.
 
 .. list-table::
    :header-rows: 1

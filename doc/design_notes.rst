@@ -533,8 +533,9 @@ Periphery layout
    nearest substrate tap (LU.2), so it is 14 um. The longer data
    pull-ups and the plate delay pushed the p diffusion of two rows past
    the n-well's margin at the right edge, so the enable pull-ups are
-   0.35 um long and MPDL 0.45 um. The capacitor is 3.9 um by 6.4 um,
-   about 50 fF, because the bottom plates of neighbouring columns must
+   0.35 um long and MPDL 0.45 um. The capacitor was 3.9 um by 6.4 um,
+   about 50 fF (now 7.4 um long, see Kick at the MIM capacitor's
+   sections), because the bottom plates of neighbouring columns must
    keep 1.2 um apart, which leaves 3.985 um across. VSSW lies on the
    top plate, which couples less to the substrate. The extraction of
    the first-cut assist gave VSSW 4.5 fF of wire and PLATE 6.6 fF
@@ -548,16 +549,71 @@ Standby current settling at ss_cold
    after the read. The row binds at ``ff_hot``, where the current is
    four orders of magnitude larger.
 
+Kick at the MIM capacitor's sections
+   Every cold corner of signoff/rocky.toml loads the kit's capacitor
+   section high and only ``ff_hot`` its low one, so the kick had never
+   met a small capacitor against the cell that fights it hardest.
+   signoff/kick.toml runs ``cell_write_mc`` at 0.6 V with the low
+   section against fs at 0 C and at 70 C, and with the high section
+   against sf at 0 C. The kick's floor is the shallower of the two
+   writes, up to the earlier of WWL's and WE's fall: WBLB carries
+   57.9 fF of wire against 37.1 fF on WBL and kicks less. Its ceiling is
+   the deepest level of the low bitline up to the next write, because
+   once WE falls the bitline floats at its kicked level until the next
+   write. Figures from ``signoff run signoff/kick.toml`` with the sizes
+   of each try in cells/write_assist.sch:
+
+   ===== ================================ ================= ================== ============
+   Try   Change                           floor, fs, 70 C,  ceiling, sf, 0 C,  least write
+                                          MIM low           MIM high           slack
+   ===== ================================ ================= ================== ============
+   0     MNK 2/0.35, CK 3.9 um x 6.4 um   84.1 mV           178.2 mV           97.6 ns
+   1     CK 3.9 um x 7.4 um               94.1 mV           191.9 mV           97.7 ns
+   2     MNK 6/0.35, CK 3.9 um x 6.4 um   98.0 mV           174.8 mV           101.1 ns
+   3     MNK 6/0.35, CK 3.9 um x 7.4 um   107.1 mV          186.8 mV           101.4 ns
+         (kept)
+   ===== ================================ ================= ================== ============
+
+   The larger capacitor alone pushes the ceiling up nearly as much as
+   the floor (10.0 mV against 13.7 mV). The wider plate pull-down steps
+   the plate faster and lifts the floor by 13.9 mV while the ceiling
+   falls by 3.4 mV. The capacitor keeps its 3.9 um across the
+   column pitch and grows by 1 um along it, over the write driver. The
+   periphery and the column pass DRC and LVS with the new sizes
+   (``signoff run signoff/periphery.toml`` and ``signoff/column.toml``).
+   At the five corners of signoff/rocky.toml, 0.6 V, nominal devices,
+   the floor is 130.2 mV (``ff_hot``) to 175.9 mV (``sf_cold``) and the
+   ceiling 138.5 mV to 186.8 mV (``signoff sim signoff/rocky.toml
+   cell_write_mc --corner C --at vdd=0.6 --samples 0``).
+
+Recovery of the node written high at sf_cold
+   ``cell_write_mc`` prints ``lifted_gap_v``, the level of the node
+   written high at the end of the write-to-read gap, the least of the
+   two writes. In 30 mismatch samples at ``sf_cold``, 0.6 V (``signoff
+   sim signoff/rocky.toml cell_write_mc --corner sf_cold --at vdd=0.6
+   --samples 30``) it was 568.8 mV mean with a sigma of 12.2 mV, and
+   536.8 mV (89 % of VDD) at the least; nominal devices give 582.2 mV.
+   Four of the 30 samples took 27.8 ns to 60.9 ns past WWL's fall to
+   reach 90 % of VDD. A read of '0' right after such a write
+   finds N2's gate short of VDD, so the '0' slack with mismatch at
+   0.6 V is to run at ``sf_cold`` as well as at ``ss_cold`` and
+   ``fs_cold``. That row belongs to the read path at 0.6 V, which is
+   not built yet, and stands in signoff/pending. The gap stays 60 ns
+   until that row reads it.
+
 Crossings
 ---------
 
 ``make crossings`` runs ``column_rw`` and ``snm_hold`` (nominal devices)
 at the crossings that the sign-off corners leave out, all at 0 C or
 70 C against the opposite process skew, from the configuration
-sweeps/crossings.toml. No PDK resistor or capacitor is used in the
-column, so the crossing of passives against transistors has nothing to
-act on. Its last run was made on the extracted column, with the
-repaired wordline drivers and periphery:
+sweeps/crossings.toml. The column uses no PDK resistor and one PDK
+capacitor, the MIM kick capacitor of the write assist, which acts at
+0.6 V and 0.7 V only. Its sections are crossed with the skewed
+transistor corners in signoff/kick.toml (see Kick at the MIM
+capacitor's sections). Before the write assist, the column held no PDK
+passive at all. The last run of ``make crossings`` was made on the
+extracted column, with the repaired wordline drivers and periphery:
 
 ========= ========== ============ ============ ========== ============
 Crossing  bit errors '1' margin   Read energy  SNM        0.7 V errors
@@ -695,3 +751,89 @@ Circuit fault through the reduced loads
    --corner tt --samples 0`` with tests/faults/n3_source_vss.patch
    applied to a copy).
 
+Machine of the runs
+   The baseline run above and the later runs were made on two boots of
+   machines of the same kind (8 cores, AMD EPYC, 23 GB). On the later
+   one a nominal run of the baseline's ``cell_margin_mc`` at ``ss_cold``
+   took 16.2 s and 15.6 s of CPU alone, as in the baseline's
+   measurements, so the baseline stands as the measure of the budget.
+
+Write wordline load of cell_write_mc
+   The 31 other cells of the written row were whole bitcell9t. They are
+   now their access devices with the pull-up of Q and the pull-down of
+   QB that hold their 1, and the storage nodes stay real nodes because
+   WWL couples into them (benches/lib/wwl_row_load.spice, checked
+   against bitcell9t by tests/test_loads.tcl). With KLU as well, a run
+   at ``fs_cold``, 0.6 V took 5.5 s in place of 9.9 s of CPU (with
+   other runs beside it). Nominal figures at 0.6 V, old deck against
+   new, on the write assist of that time (``signoff sim
+   signoff/rocky.toml cell_write_mc --corner C --at vdd=0.6 --samples
+   0``):
+
+   ============== ============ ============ ============ ============
+   Figure         fs_cold old  fs_cold new  ss_cold old  ss_cold new
+   ============== ============ ============ ============ ============
+   write_slack_ns 97.8163      97.8073      103.447      103.424
+   kick_mv        132.55       132.55       156.829      156.826
+   kick_end_mv    85.7805      85.7837      72.9755      72.9827
+   flip_ns        64.467       64.4725      52.4446      52.457
+   settle_ns      24.8827      24.8827      19.2716      19.2715
+   wwl_rise_ns    3.7221       3.7163       7.8676       7.85
+   ============== ============ ============ ============ ============
+
+Row loads of one cell
+   Every cell of a row load holds the same state on the same nodes, so
+   one cell of multiplicity 31 (``m=31`` on the instance) carries
+   exactly the current of the 31. A scratch deck of row_load driven by
+   RWL and WWL pulses at ``tt`` gave the same charges from VDD, RWL and
+   WWL to six digits with 31 cells and with one of multiplicity 31.
+   With mismatch the 31 share one draw, which bears only on the
+   wordline's edge. The change was made in row_load (``column_rw``,
+   ``model_access``, ``read_waveform``), in the RWL load of
+   ``cell_margin_mc`` and in the WWL load of ``cell_write_mc``. ngspice
+   hands an instance's multiplicity on to an ``.ic`` line inside the
+   subcircuit, where it is a syntax error, so the state of the WWL load
+   is set one level up. CPU of one nominal run, with one or two other
+   runs beside it:
+
+   ================ ======================= ========== ==========
+   Testbench        Corner                  Before     After
+   ================ ======================= ========== ==========
+   column_rw        tt, 0.8 V               143.5 s    107.6 s
+   cell_margin_mc   ss_cold                 5.21 s     3.44 s
+   cell_write_mc    fs_cold, 0.6 V          4.15 s     2.31 s
+   ================ ======================= ========== ==========
+
+   The figures of ``cell_margin_mc`` at ``ss_cold``, ``fs_cold`` and
+   ``tt`` and of ``cell_write_mc`` at ``fs_cold``, 0.6 V are the same
+   to every printed digit. ``column_rw`` at ``tt``, 0.8 V moved by
+   0.008 mV in the '1' margin, 1 ps in the access time, 1.3 ps in the
+   '0' time and 0.4 % in the read energy (0.2298 pJ to 0.2289 pJ),
+   because the time steps fall elsewhere.
+
+KLU on this machine
+   In the extracted column's testbenches the matrix is not what bounds
+   the run on this machine. A pattern of ``column_rw`` at ``tt`` spent
+   30.3 s of its 43.2 s transient in loading the devices and 9.5 s in
+   factoring and solving (``rusage`` after the run), and KLU cut the
+   latter to 5.9 s but left the whole run at 143.5 s against 143.4 s.
+   With the row loads of one cell KLU took 89.1 s against 107.6 s, with
+   the same figures. KLU also took ``model_access`` at ``tt`` from
+   65.5 s to 56.6 s, ``column_leakage`` at ``tt`` from 41.5 s to
+   35.9 s, ``column_standby`` at ``ff_hot`` from 43.7 s to 38.5 s and
+   ``cell_write_mc`` at ``fs_cold``, 0.6 V from 2.39 s to 2.30 s, each
+   with the same figures, and stays in those testbenches. It is not used
+   in ``cell_margin_mc``, where the design review measured 80 % more CPU
+   with it.
+
+Reload of the first pattern
+   ``column_rw``, ``column_standby``, ``column_leakage`` and the reads of
+   ``model_access`` loaded the deck and then reloaded it with ``reset``
+   for their first pattern or background. The first one now runs on the
+   deck as loaded. With KLU as well, ``column_rw`` gave the same figures
+   as before to every printed digit at ``tt`` and ``ss_cold``, 0.8 V and
+   1.0 V, apart from 0.00002 pJ of read energy at ``ss_cold``, 1.0 V.
+   ``model_access`` moved by at most 0.027 ns (model access time at
+   ``ss_cold``) and 0.03 mV in the '1' level, and ``column_leakage`` and
+   ``column_standby`` moved by at most 0.5 % (0.0043 nA at ``ss_cold``),
+   which includes the re-sized write assist.

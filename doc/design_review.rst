@@ -7,8 +7,9 @@ through it by hand and from the PDK's model files, without simulation.
 A second reading of the plan added the cases S1 to S3, a reading of the
 schematic first cut added V1 to V6, and a reading of the plan of the
 drawn column added L1 to L6. A reading of the drawn column and the
-model added X5, and a reading of the plan of the low-voltage mode added
-M1, M2 and M6. Each finding, its severity, the fix and the test or run
+model added X5, a reading of the plan of the low-voltage mode added
+M1, M2 and M6, and a reading of the low-voltage write path added W1 to
+W6. Each finding, its severity, the fix and the test or run
 that covers it are listed below.
 
 .. list-table::
@@ -293,7 +294,7 @@ that covers it are listed below.
        substrate tap and crosses the VSS rail through a gap in its taps,
        and the kick of 113 to 178 mV at 0.6 V lasts until the cell
        has flipped at every corner.
-     - rows ``assist_kick_0v6``, ``write_0v6_fs_cold_mean`` and
+     - rows ``assist_kick_floor_0v6``, ``write_0v6_fs_cold_mean`` and
        ``write_0v6_ss_cold_mean`` with their goals, fault
        ``footer_gate_on_wa``
    * - M2
@@ -304,7 +305,7 @@ that covers it are listed below.
      - serious
      - ``cell_disturb`` takes the hold margin of an unselected cell with
        one write bitline held 200 mV below VSS (above the deepest kick
-       at 0.6 V, which ``assist_kick_0v6`` bounds) and the other at VDD,
+       at 0.6 V, which ``assist_kick_ceiling_0v6`` bounds) and the other at VDD,
        for both bitlines, as a static margin that holds for any pulse
        length, with 100 mismatch samples.
      - rows ``disturb_0v6_sf_hot_mean`` and ``disturb_0v6_fs_hot_mean``
@@ -316,3 +317,67 @@ that covers it are listed below.
        devices at 0.35 um, and a 5 ns pulse into 60 fF leaves it 5.1 ns
        wide there.
      - every testbench at 0.6 V
+   * - W2
+     - The node written high may not recover within the write-to-read
+       gap at ``sf_cold``, 0.6 V, where a weak pull-up finishes it below
+       threshold, and a '0' read right after that write finds N2 short
+       of its gate drive. No row read the recovery.
+     - serious
+     - ``cell_write_mc`` prints ``lifted_gap_v``, the level of the node
+       written high at the end of the 60 ns gap: 568.8 mV mean, 12.2 mV
+       sigma and 536.8 mV at the least in 30 samples at ``sf_cold``,
+       0.6 V. The '0' slack with mismatch at 0.6 V is to run at
+       ``sf_cold`` as well as ``ss_cold`` and ``fs_cold``, on the read
+       path at 0.6 V that is not built yet.
+     - figure ``lifted_gap_v`` of ``cell_write_mc``; the '0' slack row
+       at 0.6 V stands in signoff/pending (``lowvoltage-read``)
+   * - W3
+     - The kick was never run with the MIM capacitor at its low
+       section, where the floor at fs, 70 C, 0.6 V fell to 84 mV on the
+       shallower write, and the design notes said that the column used
+       no PDK capacitor.
+     - minor
+     - signoff/kick.toml crosses the MIM's low section with fs at 0 C
+       and 70 C and its high section with sf at 0 C. The plate's
+       pull-down MNK went from 2/0.35 to 6/0.35 and the capacitor from
+       3.9 um by 6.4 um to 3.9 um by 7.4 um (three tries in the design
+       notes): floor 107.1 mV, ceiling 186.8 mV. The design notes name
+       the capacitor.
+     - rows ``assist_kick_floor`` and ``assist_kick_ceiling`` of
+       signoff/kick.toml
+   * - W4
+     - The kick was read on the deeper write, while WBLB carries more
+       wire and kicks less, and the low bitline stays kicked after WE
+       falls until the next write.
+     - minor
+     - The floor is the shallower write up to the earlier of WWL's and
+       WE's fall, the ceiling the deepest level up to the next write.
+       The datasheet says that an assisted write leaves its low bitline
+       below VSS, and ``cell_disturb`` holds unselected cells at 200 mV
+       below VSS, above the ceiling.
+     - rows ``assist_kick_floor_0v6``, ``assist_kick_ceiling_0v6``,
+       ``assist_kick_floor_tt`` and ``assist_kick_ceiling_tt``, fault
+       ``footer_gate_on_wa`` on the floor
+   * - W5
+     - The kick rises above 200 mV at 0.7 V and 0.75 V at ``sf_cold``,
+       above the level at which ``cell_disturb`` holds unselected cells.
+     - minor
+     - No fix. Runs made for the review, with half of the unselected
+       cells holding 0, found no flipped cell at ``sf_cold``, sf, 70 C
+       or fs, 70 C at either supply. They are not held in the project
+       and were not repeated. The disturb row binds 0.6 V only, and the
+       README lists the kick at 0.7 V and 0.75 V.
+     - none; recorded under Open items of the README
+   * - W6
+     - The latch of the extracted periphery opened in 4.59 ns of the
+       5 ns strobe pulse at ``ss_cold`` against 3.39 ns before the
+       assist was drawn into it, with no cause found.
+     - minor
+     - The cause is the bench buffer re-sized for 0.6 V, which the
+       testbenches also use as the next stage on DOUT: about 11 um2 of
+       gate in place of 0.85 um2. With the former buffer as that load
+       the latch opens in 3.36 ns at ``ss_cold``. The DOUT load is to be
+       set to a next stage of realistic size with the latch's re-sizing
+       for the read path at 0.6 V.
+     - design notes, Latch opening grown by the output load; row
+       ``periphery_read`` at every corner of signoff/periphery.toml

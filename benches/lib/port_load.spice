@@ -17,37 +17,9 @@ XMN3 X Q RWL VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1.0 nf=1 ad='int((nf+1)/2)
 
 * RWL load of the 31 other cells of the selected row, in place of row_load
 .subckt row_port_load RWL VDD VSS
-x0 VDD RWL VDD VSS VSS read_port
-x1 VDD RWL VDD VSS VSS read_port
-x2 VDD RWL VDD VSS VSS read_port
-x3 VDD RWL VDD VSS VSS read_port
-x4 VDD RWL VDD VSS VSS read_port
-x5 VDD RWL VDD VSS VSS read_port
-x6 VDD RWL VDD VSS VSS read_port
-x7 VDD RWL VDD VSS VSS read_port
-x8 VDD RWL VDD VSS VSS read_port
-x9 VDD RWL VDD VSS VSS read_port
-x10 VDD RWL VDD VSS VSS read_port
-x11 VDD RWL VDD VSS VSS read_port
-x12 VDD RWL VDD VSS VSS read_port
-x13 VDD RWL VDD VSS VSS read_port
-x14 VDD RWL VDD VSS VSS read_port
-x15 VDD RWL VDD VSS VSS read_port
-x16 VDD RWL VDD VSS VSS read_port
-x17 VDD RWL VDD VSS VSS read_port
-x18 VDD RWL VDD VSS VSS read_port
-x19 VDD RWL VDD VSS VSS read_port
-x20 VDD RWL VDD VSS VSS read_port
-x21 VDD RWL VDD VSS VSS read_port
-x22 VDD RWL VDD VSS VSS read_port
-x23 VDD RWL VDD VSS VSS read_port
-x24 VDD RWL VDD VSS VSS read_port
-x25 VDD RWL VDD VSS VSS read_port
-x26 VDD RWL VDD VSS VSS read_port
-x27 VDD RWL VDD VSS VSS read_port
-x28 VDD RWL VDD VSS VSS read_port
-x29 VDD RWL VDD VSS VSS read_port
-x30 VDD RWL VDD VSS VSS read_port
+* the 31 read ports hold the same state on the same nodes, so one port of multiplicity 31 carries
+* exactly their current with nominal devices, and with mismatch the 31 share one draw
+x0 VDD RWL VDD VSS VSS read_port m=31
 
 * wire of 31 drawn cells, 1.60 fF a cell in the extracted tile (signoff run signoff/tile8.toml)
 cwire_rwl RWL VSS 49.6f

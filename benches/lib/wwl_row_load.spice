@@ -18,44 +18,18 @@ XMPL Q QB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 nf=1 ad='int((nf+1)/2) *
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMNR QB Q VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-* set state, so that the operating point can't stop between the two states
-.ic v(Q)={vdd} v(QB)=0
 .ends
 
 * WWL load of the 31 other cells of the written row
 .subckt wwl_row_load WWL VDD VSS
-x0 WWL VDD VSS write_port
-x1 WWL VDD VSS write_port
-x2 WWL VDD VSS write_port
-x3 WWL VDD VSS write_port
-x4 WWL VDD VSS write_port
-x5 WWL VDD VSS write_port
-x6 WWL VDD VSS write_port
-x7 WWL VDD VSS write_port
-x8 WWL VDD VSS write_port
-x9 WWL VDD VSS write_port
-x10 WWL VDD VSS write_port
-x11 WWL VDD VSS write_port
-x12 WWL VDD VSS write_port
-x13 WWL VDD VSS write_port
-x14 WWL VDD VSS write_port
-x15 WWL VDD VSS write_port
-x16 WWL VDD VSS write_port
-x17 WWL VDD VSS write_port
-x18 WWL VDD VSS write_port
-x19 WWL VDD VSS write_port
-x20 WWL VDD VSS write_port
-x21 WWL VDD VSS write_port
-x22 WWL VDD VSS write_port
-x23 WWL VDD VSS write_port
-x24 WWL VDD VSS write_port
-x25 WWL VDD VSS write_port
-x26 WWL VDD VSS write_port
-x27 WWL VDD VSS write_port
-x28 WWL VDD VSS write_port
-x29 WWL VDD VSS write_port
-x30 WWL VDD VSS write_port
+* the 31 cells hold the same state on the same nodes, so one cell of multiplicity 31 carries
+* exactly their current with nominal devices, and with mismatch the 31 share one draw
+x0 WWL VDD VSS write_port m=31
 
 * wire of 31 drawn cells, 1.66 fF a cell in the extracted tile (signoff run signoff/tile8.toml)
 cwire WWL VSS 51.5f
+
+* set state, so that the operating point can't stop between the two states
+* (here and not in write_port, because ngspice hands the multiplicity on to an .ic line)
+.ic v(x0.Q)={vdd} v(x0.QB)=0
 .ends

@@ -45,6 +45,12 @@ xcol rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 xdout_load dout dout_next vpwr_bench 0 drive
 cdout dout 0 20f
 
+* KLU, here and in column_reads.sp, takes about an eighth less CPU than the default solver (model_access at tt:
+* 56.6 s against 65.5 s), with the same figures
+.option klu
+* only the nodes that wrdata writes
+.save v(pchb) v(rin) v(rwl0) v(rbl)
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -65,7 +65,7 @@ The drawn blocks are signed off on their own, on their extracted netlists alone.
 | signoff/periphery.toml | latch opening, STROBE to DOUT | at most 5 ns | 2.66 ns | 4.59 ns | 1.05 ns | 3.58 ns | 4.15 ns |
 | signoff/column.toml | standby leakage a bit | at most 20 nA | 0.046 nA | 0.0043 nA | 4.40 nA | | |
 
-The planted faults are caught: the N3 source tied to VSS in the bitcell's schematic gives 2 wrong reads in the project row `cell_read_tt`, N2 placed as a regular-threshold device in the bitcell's schematic puts the model's '0' time 36.5 % off the extracted column's in the project row `model_zero_time_tt`, the footer's gate placed on WA in place of WAB in the write assist's schematic takes the kick out of the project row `assist_kick_tt`, and the N3 slip drawn in the bitcell's layout fails LVS in signoff/tile8.toml.
+The planted faults are caught: the N3 source tied to VSS in the bitcell's schematic gives 2 wrong reads in the project row `cell_read_tt`, N2 placed as a regular-threshold device in the bitcell's schematic puts the model's '0' time 36.5 % off the extracted column's in the project row `model_zero_time_tt`, the footer's gate placed on WA in place of WAB in the write assist's schematic takes the kick out of the project row `assist_kick_floor_tt`, and the N3 slip drawn in the bitcell's layout fails LVS in signoff/tile8.toml.
 
 ### Low-voltage write path
 
@@ -75,7 +75,9 @@ Project rows of signoff/rocky.toml at 0.6 V, from the same clean-clone run. Ever
 |---|---|---|---|
 | write slack, flip to the end of the 150 ns pulse, mean less four sigma | at least 0 ns | 83.1 ns, 74.9 ns | fs_cold, ss_cold |
 | write slack, nominal | at least 0 ns | 97.8 ns (least) | every corner, and fs and sf at 70 C |
-| kick of the low write bitline below VSS, nominal | 100 mV to 200 mV | 122 mV to 178 mV | every corner |
+| kick of the low write bitline below VSS on the shallower write, up to the end of the write, nominal | at least 100 mV | 130.2 mV (least) | every corner |
+| deepest level of the low write bitline below VSS up to the next write, nominal | at most 200 mV | 186.8 mV (most) | every corner |
+| the kick's floor and ceiling with the MIM capacitor's low section against fs at 0 C and 70 C and its high section against sf at 0 C (signoff/kick.toml) | at least 100 mV, at most 200 mV | 107.1 mV, 186.8 mV | fs at 70 C, sf at 0 C |
 | disturb margin, unselected cell with its write bitline 200 mV below VSS, mean less four sigma | at least 60 mV | 161.8 mV, 61.7 mV | sf, 70 C and fs, 70 C |
 | hold SNM, mean less four sigma | at least 60 mV | 84.5 mV, 62.3 mV | fs_cold, fs at 70 C |
 
@@ -104,7 +106,7 @@ A read starts with PCHB low, which holds RBL at VDD. PCHB rises, and the row sel
 
 A write raises WE with D valid, pulses the row's write select for the write pulse, and drops WE the hold time after the write select falls, once WWL is down. The next read's row select may rise the write-to-read gap after the write select falls. Outside writes WBL and WBLB float. In standby every wordline and WE are low and PCHB stays low, so RBL is held at VDD.
 
-Below 0.8 V every write is assisted. WA rises the assist delay after WE, once the write driver has pulled the low write bitline to VSS, and falls with WE. In write_assist, WA first turns off the footer that connects the write driver's pull-down stacks (node VSSW) to VSS, and then drops the plate of a MIM capacitor, which kicks VSSW and with it the low write bitline 113 mV to 178 mV below VSS at 0.6 V. The kick strengthens the access device against the cell's pull-up. From 0.8 V up WA is held low, the footer stays on and the column writes as a plain one.
+Below 0.8 V every write is assisted. WA rises the assist delay after WE, once the write driver has pulled the low write bitline to VSS, and falls with WE. In write_assist, WA first turns off the footer that connects the write driver's pull-down stacks (node VSSW) to VSS, and then drops the plate of a MIM capacitor, which kicks VSSW and with it the low write bitline below VSS, at 0.6 V at least 107 mV on the shallower write and at most 187 mV up to the next write over the corners and the MIM capacitor's sections. The kick strengthens the access device against the cell's pull-up. An assisted write leaves its low write bitline floating below VSS until the next write. From 0.8 V up WA is held low, the footer stays on and the column writes as a plain one.
 
 The strobe delay depends on the supply alone and is the same at every corner and temperature. The macro's timing block launches the row select and the strobe together. Between table points every time is interpolated linearly in VDD. The column has no feedback amplifier and no self-biased block, so no stability or start-up figure applies.
 
@@ -143,7 +145,7 @@ The first-cut wire loads assumed a cell of 4 um by 2.6 um. The drawn cell is wid
 
 The wire of the 31 other cells of a row in benches/lib/row_load.spice and the RBL wire of `cell_margin_mc` are taken from these figures.
 
-The periphery holds the write assist along its bottom edge, with the footer's drain under the write driver's VSSW contact. VSSW crosses the bottom VSS rail on local interconnect through a gap in the substrate taps, so the kicked node carries no tap. The kick capacitor (3.9 um by 6.4 um, about 50 fF) lies in metal3 and metal4 over the write driver, with VSSW on its top plate. The footer (14 um) and the 8 um pull-down pairs of the write driver are drawn as single tall strips, which makes the periphery twice as tall as before.
+The periphery holds the write assist along its bottom edge, with the footer's drain under the write driver's VSSW contact. VSSW crosses the bottom VSS rail on local interconnect through a gap in the substrate taps, so the kicked node carries no tap. The kick capacitor (3.9 um by 7.4 um, about 58 fF of plate area at 2 fF/um2) lies in metal3 and metal4 over the write driver, with VSSW on its top plate. The footer (14 um) and the 8 um pull-down pairs of the write driver are drawn as single tall strips, which makes the periphery twice as tall as before.
 
 | Bitcell | Tile | Periphery | Column |
 |---|---|---|---|
@@ -161,6 +163,7 @@ The project needs ngspice 45, xschem with the SKY130 PDK's xschemrc under `$PDK_
 | signoff/tile8.toml | analog | DRC, LVS and extraction of the bitcell and the tile, the tile's standby leakage (`tile8_leakage`), and the planted layout fault |
 | signoff/periphery.toml | analog | DRC, LVS and extraction of the periphery, a '1' and a '0' read with the latch opening within the strobe pulse (`periphery_read`) |
 | signoff/column.toml | analog | DRC, LVS and extraction of the whole column, its standby leakage without the wordline drivers (`column_leakage`) |
+| signoff/kick.toml | models | the kick of the write assist and the write at 0.6 V (`cell_write_mc`) with the MIM capacitor's low section against fs at 0 C and 70 C and its high section against sf at 0 C |
 
 | Command | Does |
 |---|---|
@@ -202,6 +205,6 @@ These are known and recorded, and bind no row:
 - At 0.7 V, below the supply range, the latch does not open within the 5 ns strobe pulse at `ss_cold` and `fs_cold`, so those reads fail (doc/design_notes.rst and doc/records/records.rst). The stretch read at 0.7 V is held at `tt` only, where it passes.
 - The read energy at fs, 70 C is 0.507 pJ at 0.9 V and 0.575 pJ at 1.0 V, where no row binds it (doc/design_notes.rst, Crossings).
 - A CI run limited to 2 cores has not been made, and the clean-clone CI run takes 34 min 26 s on 8 cores, over its 30-minute aim.
-- The latch of the extracted periphery opens in 4.59 ns of the 5 ns strobe pulse at `ss_cold` (signoff/periphery.toml), against 3.39 ns before the write assist was drawn into the periphery. The row is met, and the cause has not been analysed.
+- The latch of the extracted periphery opens in 4.59 ns of the 5 ns strobe pulse at `ss_cold` (signoff/periphery.toml), against 3.39 ns before the write assist was drawn into the periphery. The row is met. The cause is the testbenches' DOUT load, a next stage of the bench buffer that was re-sized for 0.6 V (about 11 um2 of gate): with the former buffer as that load the latch opens in 3.36 ns (doc/design_notes.rst, Periphery). The load is to be set back with the latch's re-sizing for the read path at 0.6 V.
 - The wordline drivers fall in about 22 ns at `ss_cold`, 0.6 V, against an aim of 3 ns (doc/design_notes.rst, Low-voltage write path), so WE is held 20 ns past the write select at 0.6 V.
-- The kick reaches 195 mV to 207 mV at 0.7 V and 0.75 V at `sf_cold` (a scratch run of `cell_write_mc`), above the 200 mV at which `cell_disturb` holds unselected cells. The disturb row binds 0.6 V only.
+- The kick's deepest level at `sf_cold` is 197.0 mV at 0.7 V and 190.5 mV at 0.75 V with nominal devices (`signoff sim signoff/rocky.toml cell_write_mc --corner sf_cold --at vdd=0.7 --samples 0`), close to the 200 mV at which `cell_disturb` holds unselected cells, which mismatch may pass. The disturb row binds 0.6 V only.
