@@ -12,7 +12,7 @@ T {lvt 6/0.35 for the footer gate, below 0.15 V in 10 ns at fs_cold, 0.6 V} 40 1
 T {lvt, narrow and long, sets the kick delay and leaks little in standby} 340 -140 0 0 0.15 0.15 {}
 T {lvt, returns WAD low and the plate high as WA falls} 340 140 0 0 0.15 0.15 {}
 T {lvt, restores the plate after the write and holds it in standby} 640 -140 0 0 0.15 0.15 {}
-T {lvt 6/0.35, plate down in 3 ns at fs, 70 C, 0.6 V, before the fighting cell drains the kick} 640 140 0 0 0.15 0.15 {}
+T {lvt 6/0.35, steps the plate fast enough for a 107 mV kick at fs, 70 C, 0.6 V with the MIM low, where 2/0.35 gave 94 mV} 640 140 0 0 0.15 0.15 {}
 T {lvt at L 0.5, 14 um keeps its n diffusion within the latch-up distance of the taps, regular Vt needs ten times the width at 0.6 V for the same leakage per current, 0.3 % of the slack at 0.8 V} 940 140 0 0 0.15 0.15 {}
 T {mim 3.9 x 7.4, narrow enough for the column pitch, kicks the low bitline 107 to 187 mV at 0.6 V over both MIM sections} 940 -140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MPWA

@@ -586,6 +586,19 @@ Kick at the MIM capacitor's sections
    ceiling 138.5 mV to 186.8 mV (``signoff sim signoff/rocky.toml
    cell_write_mc --corner C --at vdd=0.6 --samples 0``).
 
+   The wider MNK loads the kick-delay node WAD with three times the
+   gate, so the kick comes later: at ``ss_cold``, 0.6 V with nominal
+   devices the low bitline reaches -50 mV 24.5 ns after WA, against
+   17.7 ns before (a ``meas`` added to the deck of ``signoff sim
+   signoff/rocky.toml cell_write_mc --corner ss_cold --at vdd=0.6
+   --samples 0``). A nominal cell flips there before the kick, 9.5 ns
+   after WA, but a weak one waits for it. Over the same 100 mismatch
+   samples at ``ss_cold``, 0.6 V (31 separate row-load cells, ``--samples
+   100``) the write slack was 100.5 ns mean with a 7.3 ns sigma before
+   and 98.2 ns with 9.5 ns after, 71.4 ns and 60.4 ns at mean less four
+   sigma. The row holds with 62.1 ns in the sign-off, and the kick delay
+   (MPDL) is unchanged.
+
 Recovery of the node written high at sf_cold
    ``cell_write_mc`` prints ``lifted_gap_v``, the level of the node
    written high at the end of the write-to-read gap, the least of the

@@ -33,22 +33,22 @@ Every figure below comes from one whole sign-off run of each configuration, as `
 | 1: reads and writes of rows 0 and 63, four patterns, 0.8 V | 0 bit errors | 0 | tt, ss_cold, ff_hot, fs_cold, sf_cold | extracted column, schematic drivers |
 | 2: '1' bitline above the trip point at the latch instant, 0.8 V | at least 100 mV | 206 mV (worst) | fs_cold | extracted column, schematic drivers |
 | 3: read access time, RWL to DOUT, 0.8 V | at most 50 ns | 27.0 ns | ss_cold | extracted column, schematic drivers |
-| 4: mismatch margin, mean less four sigma of 100 samples, 0.8 V | at least 40 mV | 299 mV | ss_cold | schematic |
-| 4: the same | at least 40 mV | 206 mV | ff_hot at 0.8 V | schematic |
+| 4: mismatch margin, mean less four sigma of 100 samples, 0.8 V | at least 40 mV | 300 mV | ss_cold | schematic |
+| 4: the same | at least 40 mV | 208 mV | ff_hot at 0.8 V | schematic |
 | 5: hold SNM, mean less four sigma of 100 samples | at least 60 mV | 284 mV | ss_cold | schematic |
 | 6: standby leakage a bit | at most 20 nA | 4.42 nA | ff_hot (1.0 V) | extracted column, schematic drivers |
 | 6: the same, column alone (signoff/column.toml) | at most 20 nA | 4.40 nA | ff_hot (1.0 V) | extracted column |
-| 7: read energy | at most 0.5 pJ | 0.230 pJ | tt | extracted column, schematic drivers |
+| 7: read energy | at most 0.5 pJ | 0.229 pJ | tt | extracted column, schematic drivers |
 | model access time against the transistors | at most 10 % | 1.6 % | tt | model against extracted column |
 | model access time, at every corner | at most 10 % | 3.4 % (worst) | ss_cold | model against extracted column |
-| model '1' level at the latch instant | within 10 mV | 0.53 mV (worst) | ff_hot (1.0 V) | model against extracted column |
-| model '0' time, RWL to RBL at the trip point | within 10 % | 4.6 % (worst) | ff_hot (1.0 V) | model against extracted column |
+| model '1' level at the latch instant | within 10 mV | 0.56 mV (worst) | ff_hot (1.0 V) | model against extracted column |
+| model '0' time, RWL to RBL at the trip point | within 10 % | 4.7 % (worst) | ff_hot (1.0 V) | model against extracted column |
 | wrong or unknown model reads | 0 | 0 | every corner | model |
 | main function at the top of the range | 0 bit errors | 0 | ff_hot (1.0 V) | extracted column, schematic drivers |
 | main function at 1.0 V and at 0.9 V | 0 bit errors | 0 | every corner | extracted column, schematic drivers |
 | read energy at ff, 70 C and at fs, 70 C, 0.8 V | at most 0.5 pJ | 0.284 pJ, 0.337 pJ | ff_hot, fs_cold at 70 C | extracted column, schematic drivers |
 | '1' margin at fs, 70 C, 0.8 V | at least 100 mV | 164 mV | fs_cold at 70 C | extracted column, schematic drivers |
-| time left on the weakest '0', mean less four sigma of 100 samples | at least 0 ns | 15.5 ns, 20.2 ns | ss_cold, fs_cold | schematic |
+| time left on the weakest '0', mean less four sigma of 100 samples | at least 0 ns | 15.3 ns, 19.9 ns | ss_cold, fs_cold | schematic |
 | one schematic cell read against 63 leaking cells | 0 bit errors | 0 | tt | schematic |
 | stretch: correct read at 0.7 V | 0 bit errors | 0 | tt | extracted column, schematic drivers |
 | stretch: access time at 1.0 V | at most 20 ns | 10.4 ns | tt | extracted column, schematic drivers |
@@ -73,8 +73,8 @@ Project rows of signoff/rocky.toml at 0.6 V, from the same clean-clone run. Ever
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
-| write slack, flip to the end of the 150 ns pulse, mean less four sigma | at least 0 ns | 83.1 ns, 74.9 ns | fs_cold, ss_cold |
-| write slack, nominal | at least 0 ns | 97.8 ns (least) | every corner, and fs and sf at 70 C |
+| write slack, flip to the end of the 150 ns pulse, mean less four sigma | at least 0 ns | 95.2 ns, 62.1 ns | fs_cold, ss_cold |
+| write slack, nominal | at least 0 ns | 101.8 ns (least) | every corner, and fs and sf at 70 C |
 | kick of the low write bitline below VSS on the shallower write, up to the end of the write, nominal | at least 100 mV | 130.2 mV (least) | every corner |
 | deepest level of the low write bitline below VSS up to the next write, nominal | at most 200 mV | 186.8 mV (most) | every corner |
 | the kick's floor and ceiling with the MIM capacitor's low section against fs at 0 C and 70 C and its high section against sf at 0 C (signoff/kick.toml) | at least 100 mV, at most 200 mV | 107.1 mV, 186.8 mV | fs at 70 C, sf at 0 C |
