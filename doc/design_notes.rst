@@ -822,7 +822,22 @@ Row loads of one cell
    to every printed digit. ``column_rw`` at ``tt``, 0.8 V moved by
    0.008 mV in the '1' margin, 1 ps in the access time, 1.3 ps in the
    '0' time and 0.4 % in the read energy (0.2298 pJ to 0.2289 pJ),
-   because the time steps fall elsewhere.
+   because the time steps fall elsewhere. With every change of this
+   section, ``column_rw`` at 0.8 V against the baseline's deck (``signoff
+   sim signoff/rocky.toml column_rw --corner C``, old, and the
+   clean-clone sign-off run of commit e175fe3, new):
+
+   ================ ============ ============ ============ ============
+   Figure           tt old       tt new       ss_cold old  ss_cold new
+   ================ ============ ============ ============ ============
+   bit_errors       0            0            0            0
+   margin_one_v     0.285412     0.285404     0.325885     0.325881
+   access_ns        26.3553      26.3563      27.0215      27.023
+   energy_pj        0.229833     0.228938     0.217552     0.217452
+   trip_v           0.53419      0.53419      0.489046     0.489046
+   t_zero_ns        6.9252       6.9265       13.4557      13.4583
+   rwl_delay_ns     1.2093       1.2092       2.4518       2.4518
+   ================ ============ ============ ============ ============
 
 KLU on this machine
    In the extracted column's testbenches the matrix is not what bounds
@@ -850,3 +865,17 @@ Reload of the first pattern
    ``ss_cold``) and 0.03 mV in the '1' level, and ``column_leakage`` and
    ``column_standby`` moved by at most 0.5 % (0.0043 nA at ``ss_cold``),
    which includes the re-sized write assist.
+
+Budget met
+   A clean-clone run of ``.ci/run`` with an empty home folder (commit
+   e175fe3) took 10 min 24 s of wall time and 70.5 min of CPU time
+   (68.8 min user, 1.7 min system) on 8 cores, a third of the baseline
+   and within the 107 minutes of the budget, with SIGNOFF PASS on all
+   five configurations. From the run folders' times under CI's load,
+   the 18 runs of ``column_rw`` took 1,893 s, the 301 of
+   ``cell_margin_mc`` 1,098 s and the 207 of ``cell_write_mc`` 508 s.
+   Limited to 2 cores (``taskset -c 0,1 bash .ci/run``, commit 78627b4,
+   which differs only in documents and a schematic comment) the run took
+   40 min 54 s of wall time and 79.3 min of CPU time, with smaller runs
+   of other work on two of the other cores. Its CPU time was an eighth
+   more than on 8 cores, and its cause was not looked into.

@@ -317,6 +317,23 @@ that covers it are listed below.
        devices at 0.35 um, and a 5 ns pulse into 60 fF leaves it 5.1 ns
        wide there.
      - every testbench at 0.6 V
+   * - W1
+     - Verification no longer fit its budget: a clean-clone run of
+       ``.ci/run`` took 29 min 50 s and 214.8 CPU minutes on 8 cores
+       here, and a machine with 2 cores could not finish it within
+       CI's limit.
+     - serious
+     - The unselected cells of ``cell_margin_mc`` are their read ports
+       with the storage nodes on switched sources, the row loads are one
+       cell of multiplicity 31, the write wordline load of
+       ``cell_write_mc`` is reduced to the devices that WWL sees, the
+       extracted column's testbenches use KLU and run their first
+       pattern without a reload. Every row, corner, sample count and
+       limit still runs. A clean-clone run took 10 min 24 s and
+       70.5 CPU minutes on 8 cores, and 40 min 54 s and 79.3 CPU minutes on 2 cores.
+     - the clean-clone runs in the README; each changed testbench's
+       figures before and after in the design notes, Verification
+       budget
    * - W2
      - The node written high may not recover within the write-to-read
        gap at ``sf_cold``, 0.6 V, where a weak pull-up finishes it below
