@@ -90,66 +90,36 @@ test "write wordline load devices match bitcell9t" {
     }
 }
 
-test "a write wordline load device of another width is refused" {
-    close [file tempfile garbled wwl_row_load.spice]
-    set channel [open $wwl_netlist r]
+# a copy of a load netlist with one device changed must be refused with the expected message
+proc expect_refused {cell_path load_path pattern replacement expected} {
+    close [file tempfile garbled [file tail $load_path]]
+    set channel [open $load_path r]
     set text [read $channel]
     close $channel
-    set text [regsub {(XMAR [^\n]*) W=1.26} $text {\1 W=0.84}]
+    set text [regsub $pattern $text $replacement]
     set channel [open $garbled w]
     puts -nonewline $channel $text
     close $channel
-    set failed [catch {compare_loads $cell_netlist $garbled} message]
+    set failed [catch {compare_loads $cell_path $garbled} message]
     file delete $garbled
-    if {!$failed || ![string match "*XMAR has w=0.84*" $message]} {
+    if {!$failed || ![string match $expected $message]} {
         error "not refused: $message"
     }
+}
+
+test "a write wordline load device of another width is refused" {
+    expect_refused $cell_netlist $wwl_netlist {(XMAR [^\n]*) W=1.26} {\1 W=0.84} "*XMAR has w=0.84*"
 }
 
 test "a load device of another width is refused" {
-    close [file tempfile garbled port_load.spice]
-    set channel [open $load_netlist r]
-    set text [read $channel]
-    close $channel
-    set text [regsub {(XMN3 [^\n]*) W=1.0} $text {\1 W=0.5}]
-    set channel [open $garbled w]
-    puts -nonewline $channel $text
-    close $channel
-    set failed [catch {compare_loads $cell_netlist $garbled} message]
-    file delete $garbled
-    if {!$failed || ![string match "*XMN3 has w=0.5*" $message]} {
-        error "not refused: $message"
-    }
+    expect_refused $cell_netlist $load_netlist {(XMN3 [^\n]*) W=1.0} {\1 W=0.5} "*XMN3 has w=0.5*"
 }
 
 test "a load device of another junction expression is refused" {
-    close [file tempfile garbled port_load.spice]
-    set channel [open $load_netlist r]
-    set text [read $channel]
-    close $channel
-    set text [regsub {(XMN2 [^\n]*\n\+) pd='2\*int} $text {\1 pd='3*int}]
-    set channel [open $garbled w]
-    puts -nonewline $channel $text
-    close $channel
-    set failed [catch {compare_loads $cell_netlist $garbled} message]
-    file delete $garbled
-    if {!$failed || ![string match "*XMN2 has pd=*" $message]} {
-        error "not refused: $message"
-    }
+    expect_refused $cell_netlist $load_netlist {(XMN2 [^\n]*\n\+) pd='2\*int} {\1 pd='3*int} "*XMN2 has pd=*"
 }
 
 test "a load device of another model is refused" {
-    close [file tempfile garbled port_load.spice]
-    set channel [open $load_netlist r]
-    set text [read $channel]
-    close $channel
-    set text [regsub {(XMN1 RBL RWL X VSS) sky130_fd_pr__nfet_01v8_lvt} $text {\1 sky130_fd_pr__nfet_01v8}]
-    set channel [open $garbled w]
-    puts -nonewline $channel $text
-    close $channel
-    set failed [catch {compare_loads $cell_netlist $garbled} message]
-    file delete $garbled
-    if {!$failed || ![string match "*XMN1 is sky130_fd_pr__nfet_01v8,*" $message]} {
-        error "not refused: $message"
-    }
+    expect_refused $cell_netlist $load_netlist {(XMN1 RBL RWL X VSS) sky130_fd_pr__nfet_01v8_lvt} \
+        {\1 sky130_fd_pr__nfet_01v8} "*XMN1 is sky130_fd_pr__nfet_01v8,*"
 }
