@@ -850,3 +850,22 @@ Reload of the first pattern
    ``ss_cold``) and 0.03 mV in the '1' level, and ``column_leakage`` and
    ``column_standby`` moved by at most 0.5 % (0.0043 nA at ``ss_cold``),
    which includes the re-sized write assist.
+
+Statistics from tcllib
+----------------------
+
+scripts/records_lib.tcl takes the mean, the sample sigma and the median
+from tcllib's math::statistics (version 1.6.1 here), and the normal
+distribution from math::special's erfc. Three of tcllib's own functions
+were tried and not taken. math::statistics::Inverse-cdf-normal gives
+1.96096 at 0.975 against 1.959964, and -4.2719 at 1e-5 against
+-4.2649, and its cdf-normal gives 0.974972 at 1.959964, so the normal
+quantile is the bisection of 0.5 erfc(|x|/sqrt 2), which meets the old
+tests to 1e-6. math::special::erfc returns 0 in place of 2 from -10
+down, which first drove the bisection to its bound, so it is taken at
+positive arguments alone. math::statistics has no binomial
+distribution, and its incomplete beta function raised a domain error
+for the upper bound of 0 failures in 10,000 trials, so the exact
+binomial interval keeps its own summed binomial distribution. The
+records' tests pass with the same limits as before (``tclsh
+tests/run.tcl``).

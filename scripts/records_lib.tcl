@@ -2,6 +2,11 @@
 
 source [file join [file dirname [info script]] model_characterise.tcl]
 
+# tcllib (Debian package tcllib): mean, sample sigma and median from math::statistics, the normal
+# distribution from math::special's erfc
+package require math::statistics
+package require math::special
+
 namespace eval records {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable schedule_names {tstb tstrobe trelease tprecharge twrite tgap}
@@ -304,11 +309,7 @@ proc records::mean {values} {
     if {[llength $values] == 0} {
         error "no values"
     }
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
-    }
-    return [expr {$sum / [llength $values]}]
+    return [::math::statistics::mean $values]
 }
 
 # sample standard deviation
@@ -316,51 +317,40 @@ proc records::sigma {values} {
     if {[llength $values] < 2} {
         error "[llength $values] values give no sigma"
     }
-    set mean [mean $values]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [expr {sqrt($sum / ([llength $values] - 1))}]
+    return [::math::statistics::stdev $values]
 }
 
 proc records::median {values} {
-    set sorted [lsort -real $values]
-    set count [llength $sorted]
-    if {$count == 0} {
+    if {[llength $values] == 0} {
         error "no values"
     }
-    set middle [expr {$count / 2}]
-    if {$count % 2} {
-        return [lindex $sorted $middle]
-    }
-    return [expr {0.5 * ([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle])}]
+    return [::math::statistics::median $values]
 }
 
-# inverse of the standard normal distribution (Acklam's rational approximation, relative error 1.2e-9)
+# standard normal distribution, P(Z <= x), from the complementary error function, which is taken
+# at positive arguments only (math::special::erfc returns 0 in place of 2 from -10 down)
+proc records::normal_cdf {x} {
+    set tail [expr {0.5 * [::math::special::erfc [expr {abs($x) / sqrt(2.0)}]]}]
+    return [expr {$x < 0 ? $tail : 1.0 - $tail}]
+}
+
+# inverse of the standard normal distribution, by bisection of normal_cdf to 1e-12
+# (math::statistics::Inverse-cdf-normal is 1e-3 off at 0.975, so it is not used)
 proc records::normal_quantile {p} {
     if {$p <= 0 || $p >= 1} {
         error "no normal quantile of $p"
     }
-    set a {-3.969683028665376e+01 2.209460984245205e+02 -2.759285104469687e+02 1.383577518672690e+02 -3.066479806614716e+01 2.506628277459239e+00}
-    set b {-5.447609879822406e+01 1.615858368580409e+02 -1.556989798598866e+02 6.680131188771972e+01 -1.328068155288572e+01}
-    set c {-7.784894002430293e-03 -3.223964580411365e-01 -2.400758277161838e+00 -2.549732539343734e+00 4.374664141464968e+00 2.938163982698783e+00}
-    set d {7.784695709041462e-03 3.224671290700398e-01 2.445134137142996e+00 3.754408661907416e+00}
-    lassign $a a1 a2 a3 a4 a5 a6
-    lassign $b b1 b2 b3 b4 b5
-    lassign $c c1 c2 c3 c4 c5 c6
-    lassign $d d1 d2 d3 d4
-    set low 0.02425
-    if {$p < $low || $p > 1 - $low} {
-        set q [expr {sqrt(-2 * log($p < 0.5 ? $p : 1 - $p))}]
-        set x [expr {((((($c1 * $q + $c2) * $q + $c3) * $q + $c4) * $q + $c5) * $q + $c6)
-                     / (((($d1 * $q + $d2) * $q + $d3) * $q + $d4) * $q + 1)}]
-        return [expr {$p < 0.5 ? $x : -$x}]
+    set low -10.0
+    set high 10.0
+    while {$high - $low > 1e-12} {
+        set x [expr {0.5 * ($low + $high)}]
+        if {[normal_cdf $x] < $p} {
+            set low $x
+        } else {
+            set high $x
+        }
     }
-    set q [expr {$p - 0.5}]
-    set r [expr {$q * $q}]
-    return [expr {((((($a1 * $r + $a2) * $r + $a3) * $r + $a4) * $r + $a5) * $r + $a6) * $q
-                  / ((((($b1 * $r + $b2) * $r + $b3) * $r + $b4) * $r + $b5) * $r + 1)}]
+    return [expr {0.5 * ($low + $high)}]
 }
 
 # correlation of the sorted values with the normal quantiles of their ranks (Blom's positions),
@@ -469,6 +459,8 @@ proc records::worst_one_row {read_factors leak_factors select1 leak1 skip} {
 }
 
 # binomial probability P(X <= k) for n trials of probability p, summed in logarithms
+# (math::statistics has no binomial distribution, and its incomplete beta function raises a domain
+# error at 10,000 trials, so the interval below is not taken from its beta distribution)
 proc records::binomial_cdf {k n p} {
     if {$p <= 0} {
         return 1.0

@@ -138,7 +138,11 @@ test "records mean, sigma, median and normal quantiles" {
     expect_near [records::normal_quantile 0.025] -1.959964 1e-6
     expect_near [records::normal_quantile 1e-5] -4.264891 1e-5
     expect_near [records::normal_quantile 0.5] 0 1e-12
+    expect_near [records::normal_cdf 1.959963985] 0.975 1e-9
+    expect_near [records::normal_cdf -3.0] 0.001349898 1e-9
+    expect_near [records::normal_cdf 3.0] 0.998650102 1e-9
     expect_error {records::normal_quantile 0}
+    expect_error {records::median {}}
     expect_error {records::sigma {1}}
     expect_error {records::mean {}}
 }

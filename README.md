@@ -155,7 +155,7 @@ The pictures are made by `make pictures` with scripts/layout_png.py from the bui
 
 ## Building and testing
 
-The project needs ngspice 45, xschem with the SKY130 PDK's xschemrc under `$PDK_ROOT/sky130A`, Magic, Netgen and KLayout with the PDK's set-up files, Icarus Verilog (iverilog and vvp) for the model, Tcl 8.6, GNU make, and the sign-off command `signoff`. The plots outside CI need gnuplot (the Debian package gnuplot-nox). `signoff run signoff/rocky.toml` judges every row of the specification, and the configurations of kind analog judge the drawn blocks. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+The project needs ngspice 45, xschem with the SKY130 PDK's xschemrc under `$PDK_ROOT/sky130A`, Magic, Netgen and KLayout with the PDK's set-up files, Icarus Verilog (iverilog and vvp) for the model, Tcl 8.6 with tcllib (math::statistics and math::special, Debian package tcllib), GNU make, and the sign-off command `signoff`. The plots outside CI need gnuplot (the Debian package gnuplot-nox). `signoff run signoff/rocky.toml` judges every row of the specification, and the configurations of kind analog judge the drawn blocks. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 | Configuration | Kind | Holds |
 |---|---|---|
