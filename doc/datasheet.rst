@@ -416,6 +416,48 @@ are per column of 64 bits, in the worst data pattern.
    Standby current against temperature at ``tt``, 0.8 V and ``ff_hot``,
    1.0 V (``make plots``).
 
+Hold static noise margin
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The hold SNM of the 6T core with nominal devices, the lesser lobe of the
+butterfly curve (``signoff sim signoff/rocky.toml snm_hold --corner C
+--at vdd=V --samples 0``, and ``--at temp=70`` for the hot columns,
+schematic). fs, slow NMOS with fast PMOS, is the worst corner at both
+supplies and worst at 70 C, and the mismatch rows of the low-voltage
+mode bind it there (Mismatch). The specification's row at ``ss_cold``
+holds the best corner at 0.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - tt, 27 C
+     - ss, 0 C
+     - ff, 70 C
+     - fs, 0 C
+     - sf, 0 C
+     - ss, 70 C
+     - fs, 70 C
+     - sf, 70 C
+   * - 0.8 V
+     - 317 mV
+     - 329 mV
+     - 289 mV
+     - 256 mV
+     - 317 mV
+     - 310 mV
+     - 232 mV
+     - 324 mV
+   * - 0.6 V
+     - 204 mV
+     - 218 mV
+     - 182 mV
+     - 139 mV
+     - 238 mV
+     - 196 mV
+     - 117 mV
+     - 237 mV
+
 Waveforms
 ~~~~~~~~~
 
