@@ -268,6 +268,28 @@ that covers it are listed below.
      - The README and the datasheet name each figure's source from the
        configuration, and name the model where a figure comes from it.
      - the README's results table and the datasheet
+   * - X1
+     - The hold SNM is bound at ``ss_cold``, while fs is its worst
+       corner: 256 mV at ``fs_cold`` and 232 mV at fs, 70 C against
+       329 mV at ``ss_cold`` (0.8 V, nominal devices).
+     - minor
+     - The datasheet gives the hold SNM at every corner at 0.8 V and
+       0.6 V and names fs as the worst. The rows of the low-voltage mode
+       bind it with mismatch at ``fs_cold`` and fs, 70 C.
+     - rows ``snm_hold_0v6_fs_cold_mean`` and
+       ``snm_hold_0v6_fs_hot_mean`` with their goals; datasheet, Hold
+       static noise margin
+   * - X3
+     - The records computed their statistics by hand, where tcllib
+       provides them.
+     - minor
+     - scripts/records_lib.tcl takes mean, sigma and median from
+       math::statistics and the normal distribution from math::special,
+       and .ci/run installs tcllib. math::statistics's normal quantile
+       is 1e-3 off at 0.975 and its incomplete beta function fails at
+       10,000 trials, so the quantile inverts math::special's erfc and
+       the binomial interval keeps its own summed distribution.
+     - tests/test_records.tcl
    * - X5
      - The wordline drivers are too slow at 0.6 V and 0 C. The write
        wordline with its 32-cell row reached half of VDD 69 ns after its
