@@ -122,7 +122,9 @@ rprobe probe rbl 1e12
 .option klu
 
 * 500 ps output steps: against 100 ps the figures moved by under 0.5 mV and 15 ps at tt, at 2.4 times the speed
-.tran 500p {tstop}
+* below 0.8 V the step grows with the strobe delay, so that the longer schedule takes no more steps
+.param tstep = {500p * max(1, tstb / 25n)}
+.tran {tstep} {tstop}
 .save v(rbl) v(dout) v(strobe) v(pchb) v(we) v(rin0) v(rin63) v(rwl0) v(rwl63) v(vpwr)
 .save v(xcol.xperiphery.rbx) i(vcolumn) i(vwordline)
 
@@ -138,6 +140,8 @@ let one_min = 1e3
 let access = 0
 let zero_time = 0
 let energy = 0
+let energy_column = 0
+let energy_wordline = 0
 let rwl_delay = 0
 
 let pattern = 0
@@ -213,6 +217,8 @@ while pattern < 4
     let read_energy = -(charge_vdd + charge_wl) * vsup
     if read_energy > energy
       let energy = read_energy
+      let energy_column = -charge_vdd * vsup
+      let energy_wordline = -charge_wl * vsup
     end
     let read = read + 1
   end
@@ -246,11 +252,15 @@ if errors = 0
   let margin_one_v = one_min - trip
   let access_ns = access * 1e9
   let energy_pj = energy * 1e12
+  let energy_column_pj = energy_column * 1e12
+  let energy_wordline_pj = energy_wordline * 1e12
   let t_zero_ns = zero_time * 1e9
   let rwl_delay_ns = rwl_delay * 1e9
   echo "margin_one_v = $&margin_one_v"
   echo "access_ns = $&access_ns"
   echo "energy_pj = $&energy_pj"
+  echo "energy_column_pj = $&energy_column_pj"
+  echo "energy_wordline_pj = $&energy_wordline_pj"
   echo "trip_v = $&trip"
   echo "t_zero_ns = $&t_zero_ns"
   echo "rwl_delay_ns = $&rwl_delay_ns"

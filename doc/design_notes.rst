@@ -869,3 +869,14 @@ for the upper bound of 0 failures in 10,000 trials, so the exact
 binomial interval keeps its own summed binomial distribution. The
 records' tests pass with the same limits as before (``tclsh
 tests/run.tcl``).
+
+Output step below 0.8 V
+   The read schedule at 0.7 V is about twice as long as at 0.8 V, and
+   the 500 ps output step bounds the time step of ``column_rw``. Below
+   0.8 V the step now grows with the strobe delay (1.2 ns at 0.7 V,
+   1.9 ns at 0.6 V), and from 0.8 V up it stays 500 ps. At ``tt``,
+   0.7 V a run took 129.9 s of CPU in place of 159.2 s (alone, ``taskset
+   -c 0``), and against the 500 ps step the '1' margin moved by
+   0.017 mV, the access time by 0.010 ns, the '0' time by 0.056 ns and
+   the read energy by 0.9 % (0.1702 pJ to 0.1686 pJ) (``signoff sim
+   signoff/rocky.toml column_rw --corner tt --at vdd=0.7``, extracted).
