@@ -309,6 +309,33 @@ to the column.
      - 6.04 ns
      - 1.34 ns
 
+The read energy splits into the column's part, drawn from VDD, and the
+wordline driver's part, drawn from VDDWL, which holds the selected RWL
+driver's charge and the leakage of all 128 drivers over the read cycle.
+Figures of the read with the most energy (``signoff sim
+signoff/rocky.toml column_rw --corner C --at vdd=0.8 --at temp=T``,
+extracted, after the low-voltage changes to the drivers):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Column (VDD)
+     - Wordline drivers (VDDWL)
+     - Read energy
+   * - tt, 27 C
+     - 0.085 pJ
+     - 0.144 pJ
+     - 0.229 pJ
+   * - ff, 70 C
+     - 0.110 pJ
+     - 0.175 pJ
+     - 0.284 pJ
+   * - fs, 70 C
+     - 0.146 pJ
+     - 0.191 pJ
+     - 0.337 pJ
+
 All reads and writes of rows 0 and 63 in the checkerboard, all-0, all-1
 and worst-case leakage patterns are correct at every corner at 0.8 V,
 0.9 V and 1.0 V, and at ``tt`` at 0.7 V (extracted). At 0.7 V, which is
