@@ -309,6 +309,33 @@ to the column.
      - 6.04 ns
      - 1.34 ns
 
+The read energy splits into the column's part, drawn from VDD, and the
+wordline driver's part, drawn from VDDWL, which holds the selected RWL
+driver's charge and the leakage of all 128 drivers over the read cycle.
+Figures of the read with the most energy (``signoff sim
+signoff/rocky.toml column_rw --corner C --at vdd=0.8 --at temp=T``,
+extracted, after the low-voltage changes to the drivers):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Column (VDD)
+     - Wordline drivers (VDDWL)
+     - Read energy
+   * - tt, 27 C
+     - 0.085 pJ
+     - 0.144 pJ
+     - 0.229 pJ
+   * - ff, 70 C
+     - 0.110 pJ
+     - 0.175 pJ
+     - 0.284 pJ
+   * - fs, 70 C
+     - 0.146 pJ
+     - 0.191 pJ
+     - 0.337 pJ
+
 All reads and writes of rows 0 and 63 in the checkerboard, all-0, all-1
 and worst-case leakage patterns are correct at every corner at 0.8 V,
 0.9 V and 1.0 V, and at ``tt`` at 0.7 V (extracted). At 0.7 V, which is
@@ -415,6 +442,48 @@ are per column of 64 bits, in the worst data pattern.
 
    Standby current against temperature at ``tt``, 0.8 V and ``ff_hot``,
    1.0 V (``make plots``).
+
+Hold static noise margin
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The hold SNM of the 6T core with nominal devices, the lesser lobe of the
+butterfly curve (``signoff sim signoff/rocky.toml snm_hold --corner C
+--at vdd=V --samples 0``, and ``--at temp=70`` for the hot columns,
+schematic). fs, slow NMOS with fast PMOS, is the worst corner at both
+supplies and worst at 70 C, and the mismatch rows of the low-voltage
+mode bind it there (Mismatch). The specification's row at ``ss_cold``
+holds the best corner at 0.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - tt, 27 C
+     - ss, 0 C
+     - ff, 70 C
+     - fs, 0 C
+     - sf, 0 C
+     - ss, 70 C
+     - fs, 70 C
+     - sf, 70 C
+   * - 0.8 V
+     - 317 mV
+     - 329 mV
+     - 289 mV
+     - 256 mV
+     - 317 mV
+     - 310 mV
+     - 232 mV
+     - 324 mV
+   * - 0.6 V
+     - 204 mV
+     - 218 mV
+     - 182 mV
+     - 139 mV
+     - 238 mV
+     - 196 mV
+     - 117 mV
+     - 237 mV
 
 Waveforms
 ~~~~~~~~~

@@ -879,3 +879,32 @@ Budget met
    40 min 54 s of wall time and 79.3 min of CPU time, with smaller runs
    of other work on two of the other cores. Its CPU time was an eighth
    more than on 8 cores, and its cause was not looked into.
+
+Output step below 0.8 V
+   The read schedule at 0.7 V is about twice as long as at 0.8 V, and
+   the 500 ps output step bounds the time step of ``column_rw``. Below
+   0.8 V the step now grows with the strobe delay (1.2 ns at 0.7 V,
+   1.9 ns at 0.6 V), and from 0.8 V up it stays 500 ps. At ``tt``,
+   0.7 V a run took 129.9 s of CPU in place of 159.2 s (alone, ``taskset
+   -c 0``), and against the 500 ps step the '1' margin moved by
+   0.017 mV, the access time by 0.010 ns, the '0' time by 0.056 ns and
+   the read energy by 0.9 % (0.1702 pJ to 0.1686 pJ) (``signoff sim
+   signoff/rocky.toml column_rw --corner tt --at vdd=0.7``, extracted).
+Statistics from tcllib
+----------------------
+
+scripts/records_lib.tcl takes the mean, the sample sigma and the median
+from tcllib's math::statistics (version 1.6.1 here), and the normal
+distribution from math::special's erfc. Three of tcllib's own functions
+were tried and not taken. math::statistics::Inverse-cdf-normal gives
+1.96096 at 0.975 against 1.959964, and -4.2719 at 1e-5 against
+-4.2649, and its cdf-normal gives 0.974972 at 1.959964, so the normal
+quantile is the bisection of 0.5 erfc(|x|/sqrt 2), which meets the old
+tests to 1e-6. math::special::erfc returns 0 in place of 2 from -10
+down, which first drove the bisection to its bound, so it is taken at
+positive arguments alone. math::statistics has no binomial
+distribution, and its incomplete beta function raised a domain error
+for the upper bound of 0 failures in 10,000 trials, so the exact
+binomial interval keeps its own summed binomial distribution. The
+records' tests pass with the same limits as before (``tclsh
+tests/run.tcl``).

@@ -155,7 +155,7 @@ The pictures are made by `make pictures` with scripts/layout_png.py from the bui
 
 ## Building and testing
 
-The project needs ngspice 45, xschem with the SKY130 PDK's xschemrc under `$PDK_ROOT/sky130A`, Magic, Netgen and KLayout with the PDK's set-up files, Icarus Verilog (iverilog and vvp) for the model, Tcl 8.6, GNU make, and the sign-off command `signoff`. The plots outside CI need gnuplot (the Debian package gnuplot-nox). `signoff run signoff/rocky.toml` judges every row of the specification, and the configurations of kind analog judge the drawn blocks. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+The project needs ngspice 45, xschem with the SKY130 PDK's xschemrc under `$PDK_ROOT/sky130A`, Magic, Netgen and KLayout with the PDK's set-up files, Icarus Verilog (iverilog and vvp) for the model, Tcl 8.6 with tcllib (math::statistics and math::special, Debian package tcllib), GNU make, and the sign-off command `signoff`. The plots outside CI need gnuplot (the Debian package gnuplot-nox). `signoff run signoff/rocky.toml` judges every row of the specification, and the configurations of kind analog judge the drawn blocks. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 | Configuration | Kind | Holds |
 |---|---|---|
@@ -183,7 +183,7 @@ CPU time of one run of each testbench alone, at the slowest of the corners that 
 
 | Testbench | Configuration | Slowest corner timed | Corners timed | CPU time | Runs in a whole sign-off |
 |---|---|---|---|---|---|
-| column_rw | rocky | tt, 0.7 V | 2 | 159.2 s | 18 |
+| column_rw | rocky | tt, 0.7 V | 2 | 129.9 s (159.2 s before the output step below 0.8 V grew) | 18 |
 | column_standby | rocky | ff_hot, 1.0 V | its one corner | 34.9 s | 1 |
 | cell_margin_mc | rocky | tt, 0.8 V | 4 | 4.0 s | 301, and 1 for the planted circuit fault |
 | snm_hold | rocky | ss_cold | 3 | 0.33 s | 300 |
