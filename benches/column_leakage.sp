@@ -42,7 +42,7 @@ xcol rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb we d wa strobe dout rbl vpwr 0
 + column
 
-xdout_load dout dout_next vpwr_bench 0 drive
+xdout_load dout dout_next vpwr_bench 0 next_stage
 cdout dout 0 20f
 
 * KLU takes about an eighth less CPU than the default solver here (35.9 s against 41.5 s a run at tt), with the same figure

@@ -58,7 +58,7 @@ xcol rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 r
 + wwl48 wwl49 wwl50 wwl51 wwl52 wwl53 wwl54 wwl55 wwl56 wwl57 wwl58 wwl59 wwl60 wwl61 wwl62 wwl63
 + pchb we d wa strobe dout rbl vpwr 0 column
 
-xdout_load dout dout_next vpwr_bench 0 drive
+xdout_load dout dout_next vpwr_bench 0 next_stage
 cdout dout 0 20f
 
 * KLU takes about an eighth less CPU than the default solver here (38.5 s against 43.7 s a run at ff_hot), with the same figure

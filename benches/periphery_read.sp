@@ -48,7 +48,7 @@ crbl rbl 0 70f
 xper pchb we d wa strobe rbl wbl wblb dout vpwr 0 periphery
 
 * data output load: next stage and 20 fF of global data line
-xdout_load dout dout_next vpwr_bench 0 drive
+xdout_load dout dout_next vpwr_bench 0 next_stage
 cdout dout 0 20f
 
 * trip-point probe, open during the transient
@@ -82,9 +82,13 @@ while read < 3
     let got = 1
   end
   if got = expect
-    meas tran t_dout when v(dout)=$&half cross=1 from=$&t_open
-    if t_dout - t_open > latch_max
-      let latch_max = t_dout - t_open
+    * DOUT moves only when the read before it left the other value
+    meas tran dout_before find v(dout) at=$&t_open
+    if (dout_before > half) <> got
+      meas tran t_dout when v(dout)=$&half cross=1 from=$&t_open
+      if t_dout - t_open > latch_max
+        let latch_max = t_dout - t_open
+      end
     end
   else
     let errors = errors + 1

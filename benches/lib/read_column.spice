@@ -30,5 +30,5 @@ xcol rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 r
 + pchb we d wa strobe dout rbl vpwr 0 column
 
 * data output load: next stage and 20 fF of global data line
-xdout_load dout dout_next vpwr_bench 0 drive
+xdout_load dout dout_next vpwr_bench 0 next_stage
 cdout dout 0 20f

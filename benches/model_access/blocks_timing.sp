@@ -34,7 +34,7 @@ xbuffer rbl rbx vpwr 0 read_buffer
 xlatch rbx strobe dout vpwr 0 latch
 
 * data output load: next stage and 20 fF of global data line
-xdout_load dout dout_next vpwr_bench 0 drive
+xdout_load dout dout_next vpwr_bench 0 next_stage
 cdout dout 0 20f
 
 * a cell storing 0 selected through its row's driver and load, RBL held at VDD through a current probe

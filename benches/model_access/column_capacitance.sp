@@ -42,7 +42,7 @@ xcol rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + pchb we d wa strobe dout rbl vpwr 0 column
 
 * data output load: next stage and 20 fF of global data line
-xdout_load dout dout_next vpwr_bench 0 drive
+xdout_load dout dout_next vpwr_bench 0 next_stage
 cdout dout 0 20f
 
 * KLU, here and in column_reads.sp, takes about an eighth less CPU than the default solver (model_access at tt:
