@@ -10,15 +10,15 @@ T {output inverter} 360 -220 0 0 0.3 0.3 {}
 T {keeper} 560 -220 0 0 0.3 0.3 {}
 T {keeper gate, open while STROBE is low} 760 -220 0 0 0.3 0.3 {}
 T {lvt, raises STROBEB at the latch instant} 40 -150 0 0 0.12 0.12 {}
-T {lvt, STROBEB must fall early to shut the keeper gate} 40 140 0 0 0.12 0.12 {}
-T {lvt, passes a high RBX that the nfet stops short of, 0.5 um long for standby leakage} 240 -150 0 0 0.12 0.12 {}
-T {lvt, passes a low RBX at ss_cold} 240 140 0 0 0.12 0.12 {}
-T {lvt, 20 fF and the next inverter at ss_cold, 0.45 um long for standby leakage} 440 -150 0 0 0.12 0.12 {}
-T {lvt, DOUT fall at ss_cold, wide because its leakage is negligible} 440 140 0 0 0.12 0.12 {}
+T {lvt at 0.35 um, so that STROBEB falls within 2 ns at ss_cold, 0.6 V and shuts the keeper gate early} 40 140 0 0 0.12 0.12 {}
+T {lvt, passes a high RBX that the nfet stops short of, 0.45 um long for standby leakage} 240 -150 0 0 0.12 0.12 {}
+T {lvt at 0.35 um, passes a low RBX at ss_cold and fs_cold, 0.6 V} 240 140 0 0 0.12 0.12 {}
+T {lvt, DOUT rise at sf_cold, 0.45 um long for standby leakage, no wider because its gate loads N} 440 -150 0 0 0.12 0.12 {}
+T {lvt at 0.35 um, DOUT fall at ss_cold and fs_cold, 0.6 V, no wider because its gate loads N} 440 140 0 0 0.12 0.12 {}
 T {long, so the input gate always wins} 640 -150 0 0 0.12 0.12 {}
-T {long, so the input gate always wins} 640 140 0 0 0.12 0.12 {}
+T {lvt to hold N low at 0.6 V, long so that the input gate always wins} 640 140 0 0 0.12 0.12 {}
 T {minimum, shut while the input gate is open} 840 -150 0 0 0.12 0.12 {}
-T {minimum, shut while the input gate is open} 840 140 0 0 0.12 0.12 {}
+T {lvt at 0.35 um to pass the keeper's low at 0.6 V, shut while the input gate is open} 840 140 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MPS
 W=1.0
 L=0.35
@@ -28,8 +28,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MNS
-W=1.0
-L=0.15
+W=3.0
+L=0.35
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -37,22 +37,22 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -100 0 0 {name=MPT1
 W=2.0
-L=0.5
+L=0.45
 nf=1
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MNT1
-W=1.0
-L=0.15
+W=2.0
+L=0.35
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -100 0 0 {name=MPO
-W=2.5
+W=2.0
 L=0.45
 nf=1
 mult=1
@@ -60,8 +60,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=MNO
-W=1.5
-L=0.15
+W=2.0
+L=0.35
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -75,12 +75,12 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MNF
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=MNF
 W=0.42
 L=1.0
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -100 0 0 {name=MPT2
@@ -91,12 +91,12 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=MNT2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 100 0 0 {name=MNT2
 W=0.42
-L=0.15
+L=0.35
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=VDD}

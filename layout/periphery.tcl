@@ -22,19 +22,19 @@ set device(MNBLBD) {nfet_01v8_lvt 8.0 0.35 1}
 
 # read buffer
 set device(MPB) {pfet_01v8_lvt 3.0 0.5 1}
-set device(MNB) {nfet_01v8 1.2 0.5 1}
+set device(MNB) {nfet_01v8_lvt 2.0 0.5 1}
 
 # latch
 set device(MPS) {pfet_01v8_lvt 1.0 0.35 1}
-set device(MNS) {nfet_01v8_lvt 1.0 0.15 1}
-set device(MPT1) {pfet_01v8_lvt 2.0 0.5 1}
-set device(MNT1) {nfet_01v8_lvt 1.0 0.15 1}
-set device(MPO) {pfet_01v8_lvt 2.5 0.45 1}
-set device(MNO) {nfet_01v8_lvt 1.5 0.15 1}
+set device(MNS) {nfet_01v8_lvt 3.0 0.35 1}
+set device(MPT1) {pfet_01v8_lvt 2.0 0.45 1}
+set device(MNT1) {nfet_01v8_lvt 2.0 0.35 1}
+set device(MPO) {pfet_01v8_lvt 2.0 0.45 1}
+set device(MNO) {nfet_01v8_lvt 2.0 0.35 1}
 set device(MPF) {pfet_01v8_lvt 0.42 1.0 1}
-set device(MNF) {nfet_01v8 0.42 1.0 1}
+set device(MNF) {nfet_01v8_lvt 0.42 1.0 1}
 set device(MPT2) {pfet_01v8_lvt 0.42 0.35 1}
-set device(MNT2) {nfet_01v8 0.42 0.15 1}
+set device(MNT2) {nfet_01v8_lvt 0.42 0.35 1}
 
 # write assist, with its footer MNF renamed MNFOOTER beside the latch's MNF
 set device(MPWA) {pfet_01v8_lvt 2.0 0.35 1}
