@@ -3,16 +3,22 @@
 .func supply_table(at_0v6, at_0v7, at_0v8, at_1v0) {vdd < 0.7 ? at_0v6 + (vdd - 0.6) / 0.1 * (at_0v7 - at_0v6) : vdd < 0.8 ? at_0v7 + (vdd - 0.7) / 0.1 * (at_0v8 - at_0v7) : at_0v8 + (vdd - 0.8) / 0.2 * (at_1v0 - at_0v8)}
 
 * strobe delay from the row select
-* set by a four-sigma weak cell reading '0' at ss_cold, taken as twice the nominal discharge time
-* the read entries at 0.6 V continue the line from 0.8 V to 0.7 V and bind no row yet
-.param tstb = {supply_table(95n, 60n, 25n, 10n)}
+* from 0.8 V up it is set by a four-sigma weak cell reading '0' at ss_cold, taken as twice the nominal discharge time
+* at 0.6 V and 0.7 V it is the mean plus four sigma of the time from the row select to RBX rising on a '0'
+* (212.6 ns and 43.4 ns), from 100 mismatch samples of one cell at ss_cold, which is slower than fs_cold
+.param tstb = {supply_table(215n, 44n, 25n, 10n)}
 
-* strobe pulse and precharge release ahead of the row select
-.param tstrobe = 5n
+* strobe pulse, which reaches the latch's STROBE pin at least 39.0 ns, 9.9 ns and 5.0 ns wide at 0.6, 0.7 and 0.8 V (fs_cold)
+* below 0.8 V the latch takes longer to follow RBX, up to 24.3 ns at sf_cold, 0.6 V
+.param tstrobe = {supply_table(40n, 10n, 5n, 5n)}
+
+* precharge release ahead of the row select
 .param trelease = 2n
 
 * precharge phase, from a fully discharged RBL at sf_cold
-.param tprecharge = {supply_table(60n, 40n, 20n, 10n)}
+* at 0.6 V and 0.7 V it is the least time that brings RBL within 5 mV of VDD there (37.4 ns and 15.2 ns),
+* which leaves 0.7 V shorter than the 0.8 V entry
+.param tprecharge = {supply_table(40n, 16n, 20n, 10n)}
 
 * write wordline pulse and the gap from its fall to the next row select
 * at sf_cold the node written high reaches only VDD - Vt through the access device and the slow pull-up finishes it,
