@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {gate areas of 1.5 and 1.0 um2 keep the trip sigma near 5 mV} 40 -160 0 0 0.15 0.15 {}
-T {lvt pull-up against a long pull-down puts the trip point near 0.47 V at 0.8 V} 40 -140 0 0 0.15 0.15 {}
+T {lvt pull-up against a long pull-down puts the trip point near 0.46 V at 0.8 V} 40 -140 0 0 0.15 0.15 {}
 T {0.5 um long for standby leakage, 3 um wide to recharge the latch input on a '0'} 40 -120 0 0 0.15 0.15 {}
-T {lvt, so that the trip point at fs, 70 C, 0.6 V stays 120 mV below VDD, 2 um to sink the latch node on a '1'} 40 120 0 0 0.15 0.15 {}
+T {lvt, so that the trip point at fs, 70 C, 0.6 V stays about 120 mV below VDD, 2 um to sink the latch node on a '1'} 40 120 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MPB
 W=3.0
 L=0.5

@@ -869,3 +869,241 @@ for the upper bound of 0 failures in 10,000 trials, so the exact
 binomial interval keeps its own summed binomial distribution. The
 records' tests pass with the same limits as before (``tclsh
 tests/run.tcl``).
+
+Read path at 0.6 V
+------------------
+
+The read buffer and the latch now read down to 0.6 V. Every NMOS of
+the latch that conducts at 0.6 V is an lvt device of 0.35 um or
+longer, the read buffer's pull-down is lvt, and the strobe delay, the
+strobe pulse and the precharge time have their own entries at 0.6 V
+and 0.7 V. The sizes that changed are:
+
+======= ========================= =================== ===================
+Device  Function                  Before              Now
+======= ========================= =================== ===================
+MNB     read buffer pull-down     nfet_01v8 1.2/0.5   nfet_01v8_lvt 2.0/0.5
+MNS     strobe inverter           lvt 1.0/0.15        lvt 3.0/0.35
+MPT1    input gate, PMOS          lvt 2.0/0.5         lvt 2.0/0.45
+MNT1    input gate, NMOS          lvt 1.0/0.15        lvt 2.0/0.35
+MPO     output inverter, PMOS     lvt 2.5/0.45        lvt 2.0/0.45
+MNO     output inverter, NMOS     lvt 1.5/0.15        lvt 2.0/0.35
+MNF     keeper inverter, NMOS     nfet_01v8 0.42/1.0  nfet_01v8_lvt 0.42/1.0
+MNT2    keeper gate, NMOS         nfet_01v8 0.42/0.15 nfet_01v8_lvt 0.42/0.35
+======= ========================= =================== ===================
+
+MPS, MPF, MPT2, MPB and the precharge are unchanged. The periphery
+grows from 46.665 um to 48.465 um in height, because MNS is a 3 um
+strip in the read row, and the latch row stays within the column
+pitch. The timing entries below 0.8 V are:
+
+======== ================ ============ ==============
+Supply   Strobe delay     Strobe pulse Precharge time
+======== ================ ============ ==============
+0.6 V    215 ns (was 95)  40 ns (5)    40 ns (60)
+0.7 V    44 ns (was 60)   10 ns (5)    16 ns (40)
+======== ================ ============ ==============
+
+The entries at 0.8 V and 1.0 V are unchanged. Unless stated
+otherwise, a figure marked scratch comes from a copy of
+``periphery_read`` on the schematic read buffer and latch, with 1.5 fF
+on N, 2.5 fF on RBX and 8 fF on DOUT for the wires, which was run
+while the latch was sized and not kept.
+
+DOUT load of the testbenches
+   Every testbench loaded DOUT with the bench buffer, whose input
+   devices grew to lvt 16/0.35 for 0.6 V, so the latch drove about
+   11 um2 of gate besides the 20 fF of global data line. The load is
+   now ``next_stage`` in benches/lib/drive.spice, an lvt inverter of
+   1.0/0.35 devices, on every ``xdout_load`` line. With the former
+   latch on the extracted periphery it opens in 3.36 ns at ``ss_cold``
+   and 2.59 ns at ``fs_cold``, 0.8 V, against 4.59 ns with the bench
+   buffer as its load (``signoff sim signoff/periphery.toml
+   periphery_read --corner C`` on a copy of the former commit with the
+   new load).
+
+Voided periphery read at 0.6 V
+   With the former latch ``periphery_read`` printed no figure at any
+   of the five corners at 0.6 V, nor at ``ss_cold`` and ``fs_cold``,
+   0.7 V. The '1' read failed, DOUT stayed low, and the testbench then
+   looked for a DOUT edge on the '0' read that followed, found none and
+   voided the run. It now looks for an edge only when DOUT at the
+   strobe's rise differs from the value read, as ``column_rw`` does, so
+   a failed read is counted as a bit error.
+
+'1' margin at fs
+   With the former read buffer the trip point at fs, 70 C, 0.6 V is
+   0.554 V while a '1' holds RBL at 0.600 V at the latch instant, which
+   leaves 45 mV (scratch testbench of one schematic cell against 63
+   leaking read ports, with the RBL wire of ``cell_margin_mc``). At
+   ``fs_cold`` it leaves 82 mV. A lower trip point needs a stronger
+   pull-down against the lvt pull-up. The trip points of the options
+   tried, from a DC sweep of the two devices alone:
+
+   =================================== ========= ========= ========= ========= =========
+   Pull-down (pull-up lvt 3.0/0.5)     fs, 70 C  fs_cold   ss_cold   sf_cold   fs, 70 C
+                                       0.6 V     0.6 V     0.6 V     0.6 V     0.8 V
+   =================================== ========= ========= ========= ========= =========
+   nfet_01v8 1.2/0.5 (before)          0.554 V   0.523 V   0.394 V   0.334 V   0.644 V
+   nfet_01v8 6.0/0.5                   0.500 V   0.481 V   0.359 V   0.306 V   0.580 V
+   nfet_01v8 1.2/0.5, pull-up 3.0/1.0  0.504 V   0.479 V   0.357 V   0.297 V   0.593 V
+   nfet_01v8_lvt 1.2/0.5               0.496 V   0.467 V   0.348 V   0.283 V   0.580 V
+   nfet_01v8_lvt 2.0/0.5 (kept)        0.479 V   0.454 V   0.335 V   0.273 V   0.560 V
+   =================================== ========= ========= ========= ========= =========
+
+   The lvt pull-down also carries about 1.9 uA at ``ss_cold``, 0.6 V,
+   where the former one carried 0.12 uA, and it must take the charge of
+   the latch's node N on a '1'. A longer pull-up would slow the charge
+   of N on a '0' at ``sf_cold``. The trip sigma over 40 mismatch
+   samples is 5.4 mV at ``ss_cold``, 0.8 V, against 5.8 mV before.
+
+Latch at 0.6 V
+   The former latch with the new DOUT load did not change DOUT within
+   the 5 ns strobe at ``ss_cold`` or ``fs_cold``, 0.6 V. STROBEB fell
+   3.6 ns after STROBE at ``ss_cold`` and not at all at ``fs_cold``,
+   where the bench buffer passed the pulse only 3.9 ns wide (scratch).
+   The attempts, at 0.6 V (scratch), with the latching time from
+   STROBE's rise to DOUT's 50 % on the '1' and the '0' read:
+
+   ===== ============================================ ========= ================================
+   Try   Change                                       Strobe    Result
+   ===== ============================================ ========= ================================
+   1     MNS 2/0.35, MNT1 2/0.35, MNO 3/0.35, keeper  5 ns,     STROBEB falls in 1.75 ns at
+         NMOS lvt, former read buffer                 10 ns     ``ss_cold``, but N does not
+                                                                cross on the '1' in 5 ns at any
+                                                                corner. With 10 ns, '1' in
+                                                                12.3 ns and the '0' lost at
+                                                                ``ss_cold``
+   2     as 1 with MNB lvt 2.0/0.5, MNO 1.5 to 3 um   20 ns     slowest read 19.0 ns to 26.9 ns,
+         at 0.35 um, MPO 1.0/0.35 to 2.5/0.45, MPT1             and the '0' lost at ``sf_cold``
+         2 to 3 um                                              with MPO 2.5/0.45
+   3     MPT1 3 and 4 um at 0.45 um, in place of 2 um 30 ns     '0' read at ``sf_cold`` 20.6 ns
+                                                                and 21.1 ns against 21.4 ns
+   kept  MNS 3/0.35, MPT1 2/0.45, MNT1 2/0.35,        30 ns,    13.4/18.1 ns at ``ss_cold``,
+         MPO 2/0.45, MNO 2/0.35, keeper NMOS lvt      40 ns     7.1/11.8 ns at ``fs_cold``,
+                                                                15.9/21.4 ns at ``sf_cold``
+   ===== ============================================ ========= ================================
+
+   The first try failed on the former read buffer's pull-down, which
+   could not take N's charge through the input gate. The second showed
+   the '0' read as the slow one. When the input gate opens, the charge
+   of N pulls RBX from 0.6 V to 0.49 V, so the input gate's PMOS has
+   only 0.49 V of gate drive, and at ``sf_cold`` MPB recharges both
+   nodes at about 36 mV/ns. The output inverter's gate is N's load, so
+   a wider output inverter is no faster. A wider MPT1 adds junction to
+   N without more drive (third try). MPT1 at 0.35 um reads the '0' at
+   ``sf_cold`` in 16.2 ns, but leaks 320 nA at ff, 70 C, 1.0 V with a
+   '0' latched, against 78 nA at 0.45 um, so the pulse is widened to
+   40 ns at 0.6 V in its place. A 0.6 V read takes about 300 ns, so
+   the wider pulse costs little. The keeper NMOS are lvt as
+   well, because they hold N low at 0.6 V against the input gate's PMOS
+   leakage while RBX is high for the 215 ns before a '0' is strobed.
+
+Strobe delay at 0.6 V and 0.7 V
+   The strobe delay is the mean plus four sigma of the time from the
+   row select to RBX's rise on a '0', over 100 mismatch samples of one
+   schematic cell with its wordline driver and row, 63 leaking read
+   ports, the precharge and the read buffer (scratch testbench). With
+   the 33.7 fF RBL wire of ``cell_margin_mc`` the nominal time at
+   ``ss_cold``, 0.6 V was 131.4 ns, while the extracted column gave
+   139.45 ns (``signoff sim signoff/rocky.toml column_rw --corner
+   ss_cold --at vdd=0.6``), so the wire was raised by 7.3 fF, which
+   gives 139.5 ns there and 86.7 ns against 87.9 ns at ``fs_cold``:
+
+   ========= ======= ========= ======= ======== ======== ===============
+   Corner    Supply  Nominal   Mean    Sigma    Worst    Mean + 4 sigma
+   ========= ======= ========= ======= ======== ======== ===============
+   ss_cold   0.6 V   139.5 ns  142.4   17.6     203.7    212.6 ns
+   fs_cold   0.6 V   86.7 ns   88.7    11.9     130.3    136.2 ns
+   ss_cold   0.7 V   33.1 ns   33.4    2.5      42.1     43.4 ns
+   fs_cold   0.7 V   21.7 ns   22.0    1.8      28.1     29.1 ns
+   ========= ======= ========= ======= ======== ======== ===============
+
+   The entries are 215 ns and 44 ns. With the 33.7 fF wire the same
+   seeds gave 199.8 ns at ``ss_cold``, 0.6 V, and a first entry of
+   200 ns, which the worst sample with the raised wire (203.7 ns) would
+   have missed. At
+   ``sf_cold``, 0.6 V a cell whose QB starts at 0.537 V, the least level
+   left by a write at the end of the write-to-read gap, reads '0' in
+   68.3 ns at mean plus four sigma (40 samples, same testbench).
+
+Precharge time at 0.6 V and 0.7 V
+   From a fully discharged RBL with 64 read ports, the RBL wire and the
+   read buffer, the precharge brings RBL within 5 mV of VDD in 37.4 ns
+   at ``sf_cold``, 0.6 V and in 15.2 ns at 0.7 V, measured from PCHB's
+   fall at the bench buffer's input (scratch testbench). ``ss_cold`` is
+   faster (26.2 ns and 13.2 ns). The entries are 40 ns and 16 ns. The
+   0.8 V entry of 20 ns stays as it is, although its own 5 mV time is
+   8.4 ns.
+
+Figures of the low-voltage read
+   Latching time from STROBE's rise to DOUT's 50 %, worst of the '1'
+   and the '0' read, on the extracted periphery (``signoff sim
+   signoff/periphery.toml periphery_read --corner C --at vdd=V``), with
+   the width of the strobe at the STROBE pin at ``fs_cold``:
+
+   ============ ========= ========= ========= ===================
+   Corner       0.6 V     0.7 V     0.8 V     0.8 V, former latch
+   ============ ========= ========= ========= ===================
+   ss_cold      20.1 ns   6.0 ns    2.70 ns   4.59 ns
+   fs_cold      12.6 ns   3.5 ns    1.78 ns   3.58 ns
+   sf_cold      24.3 ns   6.6 ns    2.65 ns   4.15 ns
+   tt           6.8 ns    2.9 ns    1.68 ns   2.66 ns
+   ff, 70 C     3.6 ns    1.9 ns    0.71 ns   1.05 ns
+                                    (1.0 V)   (1.0 V)
+   strobe pulse 39.0 ns   9.9 ns    5.0 ns    5.0 ns
+   ============ ========= ========= ========= ===================
+
+   The former latch's figures are those of the README, with the bench
+   buffer as its DOUT load. ``column_rw`` on the extracted column
+   (``signoff sim signoff/rocky.toml column_rw --corner C --at vdd=V
+   --at temp=T``), nominal devices:
+
+   ========= ======= ====== ========== ========== ========= ========== =========
+   Corner    Supply  Errors '1' margin Trip point '0' time  Access     Energy
+   ========= ======= ====== ========== ========== ========= ========== =========
+   tt        0.6 V   0      235.6 mV   0.374 V    40.4 ns   219.3 ns   0.129 pJ
+   ss_cold   0.6 V   0      272.7 mV   0.335 V    139.5 ns  227.5 ns   0.127 pJ
+   fs_cold   0.6 V   0      150.8 mV   0.455 V    87.9 ns   224.6 ns   0.142 pJ
+   sf_cold   0.6 V   0      330.4 mV   0.273 V    50.6 ns   232.2 ns   0.127 pJ
+   ff, 70 C  0.6 V   0      181.7 mV   0.416 V    13.6 ns   217.3 ns   0.589 pJ
+   fs, 70 C  0.6 V   0      119.3 mV   0.479 V    34.2 ns   220.2 ns   0.584 pJ
+   tt        0.7 V   0      295.9 mV   0.418 V    13.9 ns   45.4 ns    0.175 pJ
+   ss_cold   0.7 V   0      328.9 mV   0.380 V    32.9 ns   46.3 ns    0.163 pJ
+   fs_cold   0.7 V   0      217.3 mV   0.496 V    21.9 ns   46.1 ns    0.186 pJ
+   sf_cold   0.7 V   0      386.5 mV   0.319 V    16.1 ns   47.4 ns    0.150 pJ
+   ff, 70 C  0.7 V   0      248.3 mV   0.458 V    6.7 ns    45.0 ns    0.260 pJ
+   fs, 70 C  0.7 V   0      181.1 mV   0.521 V    12.4 ns   45.6 ns    0.299 pJ
+   ========= ======= ====== ========== ========== ========= ========== =========
+
+   At 0.8 V the same testbench gives, before and after the change
+   (the former figures from a copy of the former commit):
+
+   ========= ====== ========== ========= ========= =========
+   Corner    Errors '1' margin Access    Energy    '0' time
+   ========= ====== ========== ========= ========= =========
+   tt        0, 0   285.4 mV,  26.36 ns, 0.229 pJ, 6.93 ns,
+                    357.5 mV   25.52 ns  0.239 pJ  7.28 ns
+   ss_cold   0, 0   325.9 mV,  27.02 ns, 0.217 pJ, 13.46 ns,
+                    388.6 mV   25.34 ns  0.223 pJ  13.97 ns
+   ========= ====== ========== ========= ========= =========
+
+   At fs, 70 C, 0.8 V the '1' margin is 246.5 mV and the read energy
+   0.347 pJ, and at ff, 70 C, 0.8 V the energy is 0.285 pJ. The read
+   energy at 70 C, 0.6 V is above the 0.5 pJ that the specification
+   binds at 0.8 V. It is charge drawn over a read window of about
+   300 ns, of which no breakdown was made, and no row binds it at
+   0.6 V. The standby current of the column is 4.64 nA a bit at
+   ``ff_hot`` (``signoff run signoff/column.toml``), against 4.40 nA
+   before. One ``column_rw`` run at ``tt``, 0.6 V took 260.6 s of CPU
+   time and 663 MB (``/usr/bin/time ngspice -b run.sp`` on the deck
+   alone, with other jobs on the machine).
+
+   ``signoff run signoff/rocky.toml`` passes with the new sizes and
+   timing, every row from 0.8 V to 1.0 V included. The least '1'
+   margin at 0.8 V is 280.7 mV at ``fs_cold`` (206 mV before), the
+   mismatch margin at mean less four sigma is 364.6 mV at ``ss_cold``,
+   the '0' slack at mean less four sigma is 14.65 ns at ``ss_cold`` and
+   19.14 ns at ``fs_cold``, the standby current is 4.66 nA a bit at
+   ``ff_hot``, 1.0 V, and the model's access time is within 1.4 % of
+   the extracted column's at ``tt``.
