@@ -158,19 +158,19 @@ inputs of identical buffers.
      - WE hold after the write select
      - Assist delay, WE to WA
    * - 0.6 V
-     - 95 ns
-     - 5 ns
+     - 215 ns
+     - 40 ns
      - 2 ns
-     - 60 ns
+     - 40 ns
      - 150 ns
      - 60 ns
      - 20 ns
      - 50 ns
    * - 0.7 V
-     - 60 ns
-     - 5 ns
+     - 44 ns
+     - 10 ns
      - 2 ns
-     - 40 ns
+     - 16 ns
      - 80 ns
      - 40 ns
      - 8 ns
@@ -203,13 +203,17 @@ inputs of identical buffers.
      - 3 ns
      - WA low
 
-The read entries at 0.6 V continue the line from 0.8 V to 0.7 V and
-bind no row yet. The write entries at 0.6 V and 0.7 V are minimums at
-every corner.
+Every entry is a minimum at every corner. The strobe pulse is the width
+at the latch's STROBE pin, at least 39.0 ns, 9.9 ns and 5.0 ns at
+0.6 V, 0.7 V and 0.8 V at ``fs_cold`` after the bench buffer.
 
 The strobe delay at 0.8 V and 1.0 V is set by the slow-NMOS corners,
 where a four-sigma weak cell still leaves more than 14 ns before the
-latch closes at 0.8 V. The write pulse covers the slowest cell flip at
+latch closes at 0.8 V. At 0.6 V and 0.7 V it is the mean plus four
+sigma of the '0' time from the row select to RBX at ``ss_cold``, from
+100 mismatch samples of a scratch deck of one cell, and the precharge
+time brings RBL within 5 mV of VDD at ``sf_cold``. The strobe pulse at
+0.6 V covers the latch's 24.3 ns at ``sf_cold``. The write pulse covers the slowest cell flip at
 ``fs_cold``, and the write pulse with the gap covers the recovery of the
 node written high at ``sf_cold``.
 
@@ -312,37 +316,53 @@ to the column.
 The read energy splits into the column's part, drawn from VDD, and the
 wordline driver's part, drawn from VDDWL, which holds the selected RWL
 driver's charge and the leakage of all 128 drivers over the read cycle.
-Figures of the read with the most energy (``signoff sim
-signoff/rocky.toml column_rw --corner C --at vdd=0.8 --at temp=T``,
-extracted, after the low-voltage changes to the drivers):
+Figures of the read with the most energy, at 0.8 V from ``signoff sim
+signoff/rocky.toml column_rw --corner C --at vdd=0.8 --at temp=T``
+before the latch's re-sizing for 0.6 V, and at 0.6 V from the
+clean-clone sign-off run after it (extracted):
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Condition
      - Column (VDD)
      - Wordline drivers (VDDWL)
      - Read energy
-   * - tt, 27 C
+   * - tt, 27 C, 0.8 V
      - 0.085 pJ
      - 0.144 pJ
      - 0.229 pJ
-   * - ff, 70 C
+   * - ff, 70 C, 0.8 V
      - 0.110 pJ
      - 0.175 pJ
      - 0.284 pJ
-   * - fs, 70 C
+   * - fs, 70 C, 0.8 V
      - 0.146 pJ
      - 0.191 pJ
      - 0.337 pJ
+   * - tt, 27 C, 0.6 V
+     - 0.051 pJ
+     - 0.074 pJ
+     - 0.126 pJ
+   * - ff, 70 C, 0.6 V
+     - 0.143 pJ
+     - 0.458 pJ
+     - 0.601 pJ
+   * - fs, 70 C, 0.6 V
+     - 0.251 pJ
+     - 0.331 pJ
+     - 0.581 pJ
+
+At 0.6 V and 70 C the read energy is over 0.5 pJ, mostly from the
+wordline drivers' leakage over the 300 ns read cycle (signoff/pending).
 
 All reads and writes of rows 0 and 63 in the checkerboard, all-0, all-1
 and worst-case leakage patterns are correct at every corner at 0.8 V,
-0.9 V and 1.0 V, and at ``tt`` at 0.7 V (extracted). At 0.7 V, which is
-outside the supply range, the latch fails at ``ss_cold`` (8 wrong reads,
-extracted, ``signoff sim signoff/rocky.toml column_rw --corner
-ss_cold``), and it failed at ``fs_cold`` as well on the schematic column
-of the first cut.
+0.9 V and 1.0 V (extracted). With the latch and read buffer re-sized
+for the low-voltage mode they are also correct at 0.6 V at every corner
+and at fs, 70 C, and at 0.7 V at ``tt``, ``ss_cold`` and ``fs_cold``
+(README, low-voltage read path). Before that change the latch failed at
+0.7 V at ``ss_cold`` (8 wrong reads) and at ``fs_cold``.
 
 Against supply
 ~~~~~~~~~~~~~~

@@ -1131,8 +1131,7 @@ Figures of the low-voltage read
    0.347 pJ, and at ff, 70 C, 0.8 V the energy is 0.285 pJ. The read
    energy at 70 C, 0.6 V is above the 0.5 pJ that the specification
    binds at 0.8 V. It is charge drawn over a read window of about
-   300 ns, of which no breakdown was made, and no row binds it at
-   0.6 V. The standby current of the column is 4.64 nA a bit at
+   300 ns. The standby current of the column is 4.64 nA a bit at
    ``ff_hot`` (``signoff run signoff/column.toml``), against 4.40 nA
    before. One ``column_rw`` run at ``tt``, 0.6 V took 260.6 s of CPU
    time and 663 MB (``/usr/bin/time ngspice -b run.sp`` on the deck
@@ -1146,3 +1145,22 @@ Figures of the low-voltage read
    19.14 ns at ``fs_cold``, the standby current is 4.66 nA a bit at
    ``ff_hot``, 1.0 V, and the model's access time is within 1.4 % of
    the extracted column's at ``tt``.
+
+Rows of the read at 0.6 V
+   The read path at 0.6 V and 0.7 V is held by project rows of
+   signoff/rocky.toml (function at 0.6 V at every corner and fs,
+   70 C, function at 0.7 V at ``ss_cold`` and ``fs_cold``, '1' margin
+   and read energy at 0.6 V) and of signoff/periphery.toml (read and
+   latch opening within the 40 ns pulse at 0.6 V). A clean-clone run of
+   ``.ci/run`` (commit a08aaa7) met every one but the read energy at
+   0.6 V and 70 C, with the output step that grows below 0.8 V:
+   0.601 pJ at ff, 70 C and 0.581 pJ at fs, 70 C, against 0.126 pJ at
+   ``tt``. The wordline drivers draw 0.458 pJ and 0.331 pJ of that from
+   VDDWL, most of it their leakage over the read cycle, and the column
+   0.143 pJ and 0.251 pJ. No cut of that leakage has been tried, so both
+   rows stand in signoff/pending with these figures. The run took
+   18 min 50 s and 124.4 CPU minutes on 8 cores. In it ``column_rw``
+   at ``tt``, 0.8 V took 175.0 s of CPU alone (two other runs on other
+   cores) against 89.1 s before the latch's re-sizing, and its first
+   pattern took 49.5 s for 6,568 iterations against 41.0 s for 6,654.
+   Why each iteration costs a fifth more was not looked into.

@@ -290,6 +290,28 @@ that covers it are listed below.
        10,000 trials, so the quantile inverts math::special's erfc and
        the binomial interval keeps its own summed distribution.
      - tests/test_records.tcl
+   * - X2
+     - Two thirds of the read energy is the read wordline driver, and no
+       document said so.
+     - minor
+     - The datasheet splits the read energy into the column's part
+       (VDD) and the wordline drivers' part (VDDWL) at ``tt`` and at
+       ff and fs, 70 C, at 0.8 V and 0.6 V: 0.085 pJ against 0.144 pJ
+       at ``tt``, 0.8 V, and 0.143 pJ against 0.458 pJ at ff, 70 C,
+       0.6 V.
+     - figures ``energy_column_pj`` and ``energy_wordline_pj`` of
+       ``column_rw``
+   * - X4
+     - The latch opened late in the strobe pulse (3.39 ns of 5 ns at
+       ``ss_cold``, 0.8 V), and at 0.6 V it never opened.
+     - serious
+     - The latch's conducting NMOS are lvt of 0.35 um, the read
+       buffer's pull-down is lvt 2.0/0.5, DOUT drives a small next
+       stage, and the strobe pulse is a table entry, 40 ns at 0.6 V and
+       10 ns at 0.7 V. The extracted periphery's latch opens in 2.70 ns
+       at ``ss_cold``, 0.8 V and 24.3 ns at ``sf_cold``, 0.6 V.
+     - rows ``latch_open``, ``latch_open_0v6``, ``read_0v6``,
+       ``function_0v6``, ``function_0v6_fs_hot`` and ``function_0v7``
    * - X5
      - The wordline drivers are too slow at 0.6 V and 0 C. The write
        wordline with its 32-cell row reached half of VDD 69 ns after its
@@ -332,6 +354,25 @@ that covers it are listed below.
        length, with 100 mismatch samples.
      - rows ``disturb_0v6_sf_hot_mean`` and ``disturb_0v6_fs_hot_mean``
        with their goals
+   * - M3
+     - The 0.6 V energy row at ``tt`` could not fail, and the hot corners
+       exceed 0.5 pJ because the 128 wordline drivers leak over the long
+       read cycle.
+     - serious
+     - Energy rows at ``tt`` and ``ff_hot``, 0.6 V, and at fs, 70 C,
+       0.6 V. The hot corners read 0.589 pJ and 0.584 pJ, and no cut of
+       the drivers' leakage has been tried yet, so both stand in
+       signoff/pending as unmet.
+     - rows ``energy_0v6`` and ``energy_0v6_fs_hot``
+   * - M4
+     - CI time would not close with the rows at 0.6 V, which run a
+       schedule three to ten times longer at the same time steps.
+     - serious
+     - Below 0.8 V the output step of ``column_rw`` grows with the
+       strobe delay, no '1'-margin mismatch row is added at 0.6 V,
+       0.7 V runs in CI at ``ss_cold`` and ``fs_cold`` only, and each
+       new deck is timed before its rows land (README).
+     - the clean-clone runs in the README
    * - M6
      - The bench buffers eat the strobe and the row selects at 0.6 V.
      - minor

@@ -1,6 +1,6 @@
 # rocky-bitline
 
-Rocky-bitline is the read path of a low-voltage SRAM macro on SKY130. One read bitline (RBL) carries 64 9T cells, each a 6T core with a three-device read port. N1 connects RBL to the inner node X under the read wordline, N2 pulls X to VSS when QB is high, and N3 ties X to RWL when Q is high. In an unselected row RWL is low, so X sits at 0 V through N2 or N3 whatever the cell stores, and every unselected cell leaks onto RBL alike (the 9T read port of *A 9T SRAM with data-independent read-bitline leakage and RBL boosting for ultra-low-voltage operation*, Section III.A). A PMOS precharge, a tri-state write driver, wordline drivers, a skewed-inverter read buffer and a strobed static latch complete the column. It reads any data pattern at 0.8 V and works from 0.8 V to 1.0 V between 0 C and 70 C. Below 0.8 V the column runs in a low-voltage mode, in which a negative-bitline write assist under the input WA writes it down to 0.6 V at every corner. The read path of that mode is not built yet (Open items).
+Rocky-bitline is the read path of a low-voltage SRAM macro on SKY130. One read bitline (RBL) carries 64 9T cells, each a 6T core with a three-device read port. N1 connects RBL to the inner node X under the read wordline, N2 pulls X to VSS when QB is high, and N3 ties X to RWL when Q is high. In an unselected row RWL is low, so X sits at 0 V through N2 or N3 whatever the cell stores, and every unselected cell leaks onto RBL alike (the 9T read port of *A 9T SRAM with data-independent read-bitline leakage and RBL boosting for ultra-low-voltage operation*, Section III.A). A PMOS precharge, a tri-state write driver, wordline drivers, a skewed-inverter read buffer and a strobed static latch complete the column. It reads any data pattern at 0.8 V and works from 0.8 V to 1.0 V between 0 C and 70 C. Below 0.8 V the column runs in a low-voltage mode, in which a negative-bitline write assist under the input WA writes it down to 0.6 V at every corner and the read path, with its own strobe delay, strobe pulse and precharge time, reads it there. The read energy at 0.6 V and 70 C is over its 0.5 pJ and the '0' slack with mismatch at 0.6 V is not built yet (Open items).
 
 ```
    RIN0..63  WIN0..63
@@ -31,29 +31,29 @@ Every figure below comes from one whole sign-off run of each configuration, as `
 | Result | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | 1: reads and writes of rows 0 and 63, four patterns, 0.8 V | 0 bit errors | 0 | tt, ss_cold, ff_hot, fs_cold, sf_cold | extracted column, schematic drivers |
-| 2: '1' bitline above the trip point at the latch instant, 0.8 V | at least 100 mV | 206 mV (worst) | fs_cold | extracted column, schematic drivers |
-| 3: read access time, RWL to DOUT, 0.8 V | at most 50 ns | 27.0 ns | ss_cold | extracted column, schematic drivers |
-| 4: mismatch margin, mean less four sigma of 100 samples, 0.8 V | at least 40 mV | 300 mV | ss_cold | schematic |
-| 4: the same | at least 40 mV | 208 mV | ff_hot at 0.8 V | schematic |
+| 2: '1' bitline above the trip point at the latch instant, 0.8 V | at least 100 mV | 281 mV (worst) | fs_cold | extracted column, schematic drivers |
+| 3: read access time, RWL to DOUT, 0.8 V | at most 50 ns | 25.3 ns | ss_cold | extracted column, schematic drivers |
+| 4: mismatch margin, mean less four sigma of 100 samples, 0.8 V | at least 40 mV | 365 mV | ss_cold | schematic |
+| 4: the same | at least 40 mV | 294 mV | ff_hot at 0.8 V | schematic |
 | 5: hold SNM, mean less four sigma of 100 samples | at least 60 mV | 284 mV | ss_cold | schematic |
-| 6: standby leakage a bit | at most 20 nA | 4.42 nA | ff_hot (1.0 V) | extracted column, schematic drivers |
-| 6: the same, column alone (signoff/column.toml) | at most 20 nA | 4.40 nA | ff_hot (1.0 V) | extracted column |
-| 7: read energy | at most 0.5 pJ | 0.229 pJ | tt | extracted column, schematic drivers |
-| model access time against the transistors | at most 10 % | 1.6 % | tt | model against extracted column |
-| model access time, at every corner | at most 10 % | 3.4 % (worst) | ss_cold | model against extracted column |
-| model '1' level at the latch instant | within 10 mV | 0.56 mV (worst) | ff_hot (1.0 V) | model against extracted column |
-| model '0' time, RWL to RBL at the trip point | within 10 % | 4.7 % (worst) | ff_hot (1.0 V) | model against extracted column |
+| 6: standby leakage a bit | at most 20 nA | 4.66 nA | ff_hot (1.0 V) | extracted column, schematic drivers |
+| 6: the same, column alone (signoff/column.toml) | at most 20 nA | 4.64 nA | ff_hot (1.0 V) | extracted column |
+| 7: read energy | at most 0.5 pJ | 0.239 pJ | tt | extracted column, schematic drivers |
+| model access time against the transistors | at most 10 % | 1.4 % | tt | model against extracted column |
+| model access time, at every corner | at most 10 % | 2.5 % (worst) | sf_cold | model against extracted column |
+| model '1' level at the latch instant | within 10 mV | 2.9 mV (worst) | ff_hot (1.0 V) | model against extracted column |
+| model '0' time, RWL to RBL at the trip point | within 10 % | 4.5 % (worst) | ff_hot (1.0 V) | model against extracted column |
 | wrong or unknown model reads | 0 | 0 | every corner | model |
 | main function at the top of the range | 0 bit errors | 0 | ff_hot (1.0 V) | extracted column, schematic drivers |
 | main function at 1.0 V and at 0.9 V | 0 bit errors | 0 | every corner | extracted column, schematic drivers |
-| read energy at ff, 70 C and at fs, 70 C, 0.8 V | at most 0.5 pJ | 0.284 pJ, 0.337 pJ | ff_hot, fs_cold at 70 C | extracted column, schematic drivers |
-| '1' margin at fs, 70 C, 0.8 V | at least 100 mV | 164 mV | fs_cold at 70 C | extracted column, schematic drivers |
-| time left on the weakest '0', mean less four sigma of 100 samples | at least 0 ns | 15.3 ns, 19.9 ns | ss_cold, fs_cold | schematic |
+| read energy at ff, 70 C and at fs, 70 C, 0.8 V | at most 0.5 pJ | 0.285 pJ, 0.347 pJ | ff_hot, fs_cold at 70 C | extracted column, schematic drivers |
+| '1' margin at fs, 70 C, 0.8 V | at least 100 mV | 247 mV | fs_cold at 70 C | extracted column, schematic drivers |
+| time left on the weakest '0', mean less four sigma of 100 samples | at least 0 ns | 14.7 ns, 19.1 ns | ss_cold, fs_cold | schematic |
 | one schematic cell read against 63 leaking cells | 0 bit errors | 0 | tt | schematic |
 | stretch: correct read at 0.7 V | 0 bit errors | 0 | tt | extracted column, schematic drivers |
-| stretch: access time at 1.0 V | at most 20 ns | 10.4 ns | tt | extracted column, schematic drivers |
+| stretch: access time at 1.0 V | at most 20 ns | 10.0 ns | tt | extracted column, schematic drivers |
 
-The read-write testbench's design quantities at every corner ('1' margin, access time, read energy, trip point, '0' time and RWL delay) are tabled in the datasheet. The '1' margins of the same run are 285, 326, 230, 206 and 385 mV at `tt`, `ss_cold`, `ff_hot` at 0.8 V, `fs_cold` and `sf_cold`, and 164 mV at fs, 70 C.
+The read-write testbench's design quantities at every corner ('1' margin, access time, read energy, trip point, '0' time and RWL delay) are tabled in the datasheet. The '1' margins of the same run are 357, 389, 314, 281 and 450 mV at `tt`, `ss_cold`, `ff_hot` at 0.8 V, `fs_cold` and `sf_cold`, and 247 mV at fs, 70 C. They rose by about 70 mV when the read buffer's pull-down became lvt for 0.6 V, which lowers its trip point.
 
 The drawn blocks are signed off on their own, on their extracted netlists alone. Each configuration has zero DRC errors in the PDK's KLayout deck and in Magic's full rules, and an LVS match in Netgen.
 
@@ -62,10 +62,27 @@ The drawn blocks are signed off on their own, on their extracted netlists alone.
 | signoff/tile8.toml | standby leakage a bit | at most 3 nA | 0.020 nA | 0.0034 nA | 2.12 nA | | |
 | signoff/tile8.toml | RBL leakage, all-1 against all-0 (stretch) | at most 10 % | | | 0.54 % (worst) | | |
 | signoff/periphery.toml | wrong latched values of a '1' and a '0' | 0 | 0 | 0 | 0 | 0 | 0 |
-| signoff/periphery.toml | latch opening, STROBE to DOUT | at most 5 ns | 2.66 ns | 4.59 ns | 1.05 ns | 3.58 ns | 4.15 ns |
-| signoff/column.toml | standby leakage a bit | at most 20 nA | 0.046 nA | 0.0043 nA | 4.40 nA | | |
+| signoff/periphery.toml | latch opening, STROBE to DOUT | at most 5 ns | 1.68 ns | 2.70 ns | 0.71 ns | 1.78 ns | 2.65 ns |
+| signoff/periphery.toml | wrong latched values at 0.6 V | 0 | 0 | 0 | 0 | 0 | 0 |
+| signoff/periphery.toml | latch opening at 0.6 V, within the 40 ns strobe pulse | at most 40 ns | 6.80 ns | 20.1 ns | 3.57 ns (ff, 70 C) | 12.6 ns | 24.3 ns |
+| signoff/column.toml | standby leakage a bit | at most 20 nA | 0.049 nA | 0.0044 nA | 4.64 nA | | |
 
 The planted faults are caught: the N3 source tied to VSS in the bitcell's schematic gives 2 wrong reads in the project row `cell_read_tt`, N2 placed as a regular-threshold device in the bitcell's schematic puts the model's '0' time 36.5 % off the extracted column's in the project row `model_zero_time_tt`, the footer's gate placed on WA in place of WAB in the write assist's schematic takes the kick out of the project row `assist_kick_floor_tt`, and the N3 slip drawn in the bitcell's layout fails LVS in signoff/tile8.toml.
+
+### Low-voltage read path
+
+Project rows of signoff/rocky.toml and signoff/periphery.toml at 0.6 V and 0.7 V, from the same clean-clone run (`column_rw` on the extracted column with schematic drivers, `periphery_read` on the extracted periphery).
+
+| Row | Limit | Figure | Corner |
+|---|---|---|---|
+| reads and writes of rows 0 and 63, four patterns, 0.6 V | 0 bit errors | 0 | every corner, and fs at 70 C |
+| the same at 0.7 V | 0 bit errors | 0 | ss_cold, fs_cold (and tt, the stretch row) |
+| '1' bitline above the trip point at the latch instant, 0.6 V | at least 100 mV | 151 mV (least of the corners), 119 mV | fs_cold, fs at 70 C |
+| read energy at 0.6 V | at most 0.5 pJ | 0.126 pJ, 0.601 pJ (unmet), 0.581 pJ (unmet) | tt, ff_hot at 0.6 V, fs at 70 C |
+| wrong latched values of the periphery at 0.6 V | 0 | 0 | every corner |
+| latch opening at 0.6 V, STROBE to DOUT | at most 40 ns | 24.3 ns (worst) | sf_cold |
+
+At 0.6 V and 70 C most of the read energy is the wordline drivers' leakage over the 300 ns read cycle (0.458 pJ of the 0.601 pJ at ff, 70 C, from VDDWL). The '0' slack with mismatch at 0.6 V is not built yet.
 
 ### Low-voltage write path
 
@@ -114,14 +131,14 @@ The benches take these times from benches/timing.inc. The strobe delay, the writ
 
 | Supply | Strobe delay tSTB | Strobe pulse | Precharge release to row select | Precharge time | Write pulse | Write-to-read gap | WE hold after the write select | Assist delay, WE to WA |
 |---|---|---|---|---|---|---|---|---|
-| 0.6 V | 95 ns | 5 ns | 2 ns | 60 ns | 150 ns | 60 ns | 20 ns | 50 ns |
-| 0.7 V | 60 ns | 5 ns | 2 ns | 40 ns | 80 ns | 40 ns | 8 ns | 20 ns |
+| 0.6 V | 215 ns | 40 ns | 2 ns | 40 ns | 150 ns | 60 ns | 20 ns | 50 ns |
+| 0.7 V | 44 ns | 10 ns | 2 ns | 16 ns | 80 ns | 40 ns | 8 ns | 20 ns |
 | 0.8 V | 25 ns | 5 ns | 2 ns | 20 ns | 25 ns | 30 ns | 3 ns | WA low |
 | 1.0 V | 10 ns | 5 ns | 2 ns | 10 ns | 10 ns | 10 ns | 3 ns | WA low |
 
-The read entries at 0.6 V (strobe delay and precharge time) continue the line from 0.8 V to 0.7 V and bind no row yet.
+The strobe pulse is the width at the latch's STROBE pin, which the bench buffer passes at least 39.0 ns, 9.9 ns and 5.0 ns wide at 0.6 V, 0.7 V and 0.8 V at `fs_cold`.
 
-The strobe delay at 0.8 V and 1.0 V is set by the slow-NMOS corners, where a four-sigma weak cell still leaves more than 14 ns before the latch closes at 0.8 V. The write pulse covers the slowest cell flip at `fs_cold`, and the write pulse with the gap covers the recovery of the node written high at `sf_cold`. At 0.6 V the assist delay covers the settling of the low write bitline at `fs_cold` (at most 28.5 ns in 100 mismatch samples), and a four-sigma weak cell flips more than 74 ns before the end of the pulse at `fs_cold` and `ss_cold`. `column_rw` runs every corner at exactly these minimums.
+The strobe delay at 0.8 V and 1.0 V is set by the slow-NMOS corners, where a four-sigma weak cell still leaves more than 14 ns before the latch closes at 0.8 V. At 0.6 V and 0.7 V it is the mean plus four sigma of the '0' time from the row select to RBX at `ss_cold` (212.6 ns and 43.4 ns in 100 mismatch samples of a scratch deck of one cell), and the precharge time is the least that brings RBL within 5 mV of VDD at `sf_cold` (37.4 ns and 15.2 ns). The latch needs up to 24.3 ns to follow RBX at `sf_cold`, 0.6 V, so the strobe pulse is 40 ns there. The write pulse covers the slowest cell flip at `fs_cold`, and the write pulse with the gap covers the recovery of the node written high at `sf_cold`. At 0.6 V the assist delay covers the settling of the low write bitline at `fs_cold` (at most 28.5 ns in 100 mismatch samples), and a four-sigma weak cell flips more than 74 ns before the end of the pulse at `fs_cold` and `ss_cold`. `column_rw` runs every corner at exactly these minimums.
 
 ## Layout
 
@@ -184,6 +201,8 @@ CPU time of one run of each testbench alone, at the slowest of the corners that 
 | Testbench | Configuration | Slowest corner timed | Corners timed | CPU time | Runs in a whole sign-off |
 |---|---|---|---|---|---|
 | column_rw | rocky | tt, 0.7 V | 2 | 129.9 s (159.2 s before the output step below 0.8 V grew) | 18 |
+| column_rw at 0.6 V and 0.7 V, after the latch's re-sizing (commit a08aaa7) | rocky | fs_cold, 0.7 V | 2 | 158.6 s (fs_cold, 0.6 V: 142.4 s) | 8 more |
+| periphery_read at 0.6 V (commit a08aaa7) | periphery | sf_cold, 0.6 V | 2 | 2.05 s | 5 more |
 | column_standby | rocky | ff_hot, 1.0 V | its one corner | 34.9 s | 1 |
 | cell_margin_mc | rocky | tt, 0.8 V | 4 | 4.0 s | 301, and 1 for the planted circuit fault |
 | snm_hold | rocky | ss_cold | 3 | 0.33 s | 300 |
@@ -195,15 +214,16 @@ CPU time of one run of each testbench alone, at the slowest of the corners that 
 | column_leakage | column | tt | 3 | 39.2 s | 3 |
 | cell_write_mc | kick | fs, 0 C, MIM low | 3 | 2.87 s | 3 |
 
-A whole `.ci/run` on a clean clone of commit e175fe3 with an empty home folder took 10 min 24 s of wall time and 70.5 min of CPU time (68.8 min user, 1.7 min system) on 8 cores (`/usr/bin/time bash .ci/run`), against 29 min 50 s and 214.8 min on the same kind of machine before the testbenches were cut down (doc/design_notes.rst, Verification budget). Limited to 2 cores (`taskset -c 0,1 bash .ci/run`, commit 78627b4, which differs only in documents and a schematic comment), the same run took 40 min 54 s of wall time and 79.3 min of CPU time, with smaller runs of other work on two of the other cores. Every configuration ended in SIGNOFF PASS in both runs.
+A whole `.ci/run` on a clean clone of commit e175fe3 with an empty home folder took 10 min 24 s of wall time and 70.5 min of CPU time (68.8 min user, 1.7 min system) on 8 cores (`/usr/bin/time bash .ci/run`), against 29 min 50 s and 214.8 min on the same kind of machine before the testbenches were cut down (doc/design_notes.rst, Verification budget). Limited to 2 cores (`taskset -c 0,1 bash .ci/run`, commit 78627b4, which differs only in documents and a schematic comment), the same run took 40 min 54 s of wall time and 79.3 min of CPU time, with smaller runs of other work on two of the other cores. Every configuration ended in SIGNOFF PASS in both runs. With the rows of the low-voltage read path and the latch re-sized for 0.6 V, a clean-clone run of commit a08aaa7 took 18 min 50 s of wall time and 124.4 min of CPU time (122.3 min user, 2.1 min system) on 8 cores, ending in SIGNOFF PASS on column, kick, periphery and tile8 and SIGNOFF OPEN on rocky, whose only failing rows are the two read-energy rows at 0.6 V listed in signoff/pending. A run limited to 2 cores was not made at that commit. In that run `column_rw` at `tt`, 0.8 V took 175.0 s of CPU alone (with two other runs on other cores) against 89.1 s before the latch's re-sizing, and its first pattern ran as many iterations (6,568 against 6,654) in 49.5 s against 41.0 s; the cause was not looked into.
 
 ## Open items
 
-Everything that is not met or not built yet is listed in signoff/pending with its reason, and `make test` prints it. Every row of the specification and every project row is met. The pending rows are the parts of the low-voltage mode and the array that are not built yet: the read path below 0.8 V with the rows of the whole column at 0.6 V and 0.7 V, the model and records below 0.8 V, and the 64 by 32 array.
+Everything that is not met or not built yet is listed in signoff/pending with its reason, and `make test` prints it. Every row of the specification is met, and every project row but the two read-energy rows at 0.6 V and 70 C (0.589 pJ at ff, 70 C and 0.584 pJ at fs, 70 C against 0.5 pJ, from the wordline drivers' leakage over the 300 ns read cycle, with no cut tried yet). The other pending rows are the parts of the low-voltage mode and the array that are not built yet: the '0' slack with mismatch at 0.6 V, the runs of `make crossings` at 0.6 V and 0.7 V, the model and records below 0.8 V, and the 64 by 32 array.
 
 These are known and recorded, and bind no row:
-- At 0.7 V, below the supply range, the latch does not open within the 5 ns strobe pulse at `ss_cold` and `fs_cold`, so those reads fail (doc/design_notes.rst and doc/records/records.rst). The stretch read at 0.7 V is held at `tt` only, where it passes.
 - The read energy at fs, 70 C is 0.507 pJ at 0.9 V and 0.575 pJ at 1.0 V, where no row binds it (doc/design_notes.rst, Crossings).
-- The latch of the extracted periphery opens in 4.59 ns of the 5 ns strobe pulse at `ss_cold` (signoff/periphery.toml), against 3.39 ns before the write assist was drawn into the periphery. The row is met. The cause is the testbenches' DOUT load, a next stage of the bench buffer that was re-sized for 0.6 V (about 11 um2 of gate): with the former buffer as that load the latch opens in 3.36 ns (doc/design_notes.rst, Periphery). The load is to be set back with the latch's re-sizing for the read path at 0.6 V.
+- The records in doc/records/ were made before the latch and read buffer were re-sized for 0.6 V, and were not run again.
+- A clean-clone CI run limited to 2 cores has not been made since the rows at 0.6 V landed. From its 124.4 CPU minutes the run needs at least 62 minutes on 2 cores, and its wall time there was not measured.
+- `column_rw` at 0.8 V takes about a fifth more CPU per iteration since the latch's re-sizing, with no cause found yet.
 - The wordline drivers fall in about 22 ns at `ss_cold`, 0.6 V, against an aim of 3 ns (doc/design_notes.rst, Low-voltage write path), so WE is held 20 ns past the write select at 0.6 V.
 - The kick's deepest level at `sf_cold` is 197.0 mV at 0.7 V and 190.5 mV at 0.75 V with nominal devices (`signoff sim signoff/rocky.toml cell_write_mc --corner sf_cold --at vdd=0.7 --samples 0`), close to the 200 mV at which `cell_disturb` holds unselected cells, which mismatch may pass. The disturb row binds 0.6 V only.
