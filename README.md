@@ -67,7 +67,7 @@ The drawn blocks are signed off on their own, on their extracted netlists alone.
 | signoff/periphery.toml | latch opening at 0.6 V, within the 40 ns strobe pulse | at most 40 ns | 6.80 ns | 20.1 ns | 3.57 ns (ff, 70 C) | 12.6 ns | 24.3 ns |
 | signoff/column.toml | standby leakage a bit | at most 20 nA | 0.049 nA | 0.0044 nA | 4.64 nA | | |
 
-The planted faults are caught: the N3 source tied to VSS in the bitcell's schematic gives 2 wrong reads in the project row `cell_read_tt`, N2 placed as a regular-threshold device in the bitcell's schematic puts the model's '0' time 36.5 % off the extracted column's in the project row `model_zero_time_tt`, the footer's gate placed on WA in place of WAB in the write assist's schematic takes the kick out of the project row `assist_kick_floor_tt`, and the N3 slip drawn in the bitcell's layout fails LVS in signoff/tile8.toml.
+The planted faults are caught: the N3 source tied to VSS in the bitcell's schematic gives 2 wrong reads in the project row `cell_read_tt`, N2 placed as a regular-threshold device in the bitcell's schematic puts the model's '0' time 45.2 % off the extracted column's in the project row `model_zero_time_tt`, the footer's gate placed on WA in place of WAB in the write assist's schematic takes the kick out of the project row `assist_kick_floor_tt`, and the N3 slip drawn in the bitcell's layout fails LVS in signoff/tile8.toml.
 
 ### Low-voltage read path
 
