@@ -1164,3 +1164,65 @@ Rows of the read at 0.6 V
    cores) against 89.1 s before the latch's re-sizing, and its first
    pattern took 49.5 s for 6,568 iterations against 41.0 s for 6,654.
    Why each iteration costs a fifth more was not looked into.
+
+Read energy at 0.6 V
+   At 70 C, 0.6 V the 128 idle wordline drivers drew 1.88 uA from
+   VDDWL at ff and 0.99 uA at fs (``column_rw``, averaged over the
+   precharge phase). Each idle driver leaks through its header and
+   pull-up in series. The native header's gate sits at 0 V and still
+   conducts, so the node between the two settles only 0.13 V to 0.2 V
+   below VDDWL. At fs, 70 C the selected read driver added 0.60 uA
+   while its row was high, the off-current of its lvt 4/0.35 input
+   pull-up (MP1) at a fast-PMOS corner. The fix was the first attempt:
+
+   ========== ============================= =========================
+   Device     Before                        Now
+   ========== ============================= =========================
+   MNH, read  nfet_03v3_nvt 6/0.5           nfet_03v3_nvt 10/0.55
+   MP1, read  pfet_01v8_lvt 4/0.35          pfet_01v8_lvt 4/0.5
+   MNH, write nfet_03v3_nvt 4/0.5           nfet_03v3_nvt 8/0.55
+   ========== ============================= =========================
+
+   Within the native's model bin from L=0.5 um to 0.6 um the idle
+   leakage falls three times from 0.5 um to 0.55 um, and the wider
+   header restores most of the rise. The next bin, from 0.6 um, gives
+   half the current at the edge, and with a 6/0.8 header RWL was still
+   29 mV short of VDD 185 ns after the select at ``ss_cold``, 0.6 V,
+   which would starve the read port. A scratch
+   testbench of one driver with its 32-cell row and the bench buffer
+   gave, before and after:
+
+   ================================ ==================== ====================
+   Figure                           Before               Now
+   ================================ ==================== ====================
+   idle read driver, ff, 70 C       16.6 nA              6.9 nA
+   idle write driver, ff, 70 C      11.2 nA              5.2 nA
+   selected read driver, fs, 70 C   603 nA               79 nA
+   RWL rise, ss_cold, 0.6 V / 0.8 V 8.1 ns / 2.45 ns     9.5 ns / 2.83 ns
+   WWL rise, ss_cold, 0.6 V / 0.8 V 8.2 ns / 2.24 ns     9.1 ns / 2.39 ns
+   RWL fall, sf_cold, 0.6 V         7.6 ns               23.7 ns
+   ================================ ==================== ====================
+
+   The rise is from the input's 50 % to the output's 50 %. ``signoff
+   sim signoff/rocky.toml column_rw --corner C --at vdd=V --at temp=T``
+   on the extracted column gave, before (clean-clone run of commit
+   7a65748) and after:
+
+   ========= ======= ============== ============== ============== ===========
+   Corner    Supply  Energy         VDDWL part     '0' time       RWL delay
+   ========= ======= ============== ============== ============== ===========
+   ff, 70 C  0.6 V   0.601, 0.385   0.458, 0.238   13.3, 13.6     1.36, 1.41
+   fs, 70 C  0.6 V   0.581, 0.413   0.331, 0.164   34.1, 34.5     2.37, 2.45
+   ss_cold   0.6 V   0.126, 0.126   0.066, 0.066   139.1, 142.7   7.95, 9.33
+   sf_cold   0.6 V   0.125, 0.134   0.067, 0.066   50.8, 51.6     7.45, 8.00
+   fs_cold   0.6 V   0.143, 0.138   0.084, 0.075   87.6, 90.7     3.87, 4.17
+   ss_cold   0.8 V   0.223, 0.228   0.135, 0.136   13.97, 15.47   2.45, 2.83
+   ========= ======= ============== ============== ============== ===========
+
+   Energies are in pJ and times in ns. Every run read and wrote
+   right. The '0' time at ``ss_cold``, 0.8 V grew by 1.5 ns, more than
+   the RWL delay, because the slower header delays the last part of
+   the rise. At ``sf_cold`` the slower RWL fall leaves the cell that
+   read '0' drawing from the precharge for longer, which adds 0.009 pJ
+   from VDD. The '1' margin at ``sf_cold``, 0.6 V fell from 330.7 mV
+   to 311.3 mV and did not change at the other corners.

@@ -360,9 +360,9 @@ that covers it are listed below.
        read cycle.
      - serious
      - Energy rows at ``tt`` and ``ff_hot``, 0.6 V, and at fs, 70 C,
-       0.6 V. The hot corners read 0.589 pJ and 0.584 pJ, and no cut of
-       the drivers' leakage has been tried yet, so both stand in
-       signoff/pending as unmet.
+       0.6 V. The drivers' headers are now longer, and the read driver's
+       input pull-up too, which cut their leakage at 70 C by more than
+       half (design notes, Read energy at 0.6 V).
      - rows ``energy_0v6`` and ``energy_0v6_fs_hot``
    * - M4
      - CI time would not close with the rows at 0.6 V, which run a
