@@ -1163,7 +1163,19 @@ Rows of the read at 0.6 V
    at ``tt``, 0.8 V took 175.0 s of CPU alone (two other runs on other
    cores) against 89.1 s before the latch's re-sizing, and its first
    pattern took 49.5 s for 6,568 iterations against 41.0 s for 6,654.
-   Why each iteration costs a fifth more was not looked into.
+
+CPU time of column_rw under load
+   The fifth more CPU for each iteration of ``column_rw`` after the
+   latch's re-sizing is the machine's load, not the circuit. The decks
+   that ``signoff sim signoff/rocky.toml column_rw --corner tt --at
+   vdd=0.8`` wrote at commit 5b92be9 (before the DOUT load and the
+   latch's re-sizing) and at 5c2daa3 were run side by side with
+   ``rusage`` after each pattern, while five other ngspice runs used
+   the machine. They took 126.7 s and 126.4 s of CPU, and their first
+   patterns 41.0 s for 6,654 iterations and 40.9 s for 6,590. The same
+   deck took 89.1 s alone, so CPU time under CI's load can be 1.4 to
+   2 times the figure alone, which also accounts for most of the spread
+   between clean-clone runs of one design (94 to 140 CPU minutes).
 
 Read energy at 0.6 V
    At 70 C, 0.6 V the 128 idle wordline drivers drew 1.88 uA from
