@@ -1170,8 +1170,8 @@ CPU time of column_rw under load
    that ``signoff sim signoff/rocky.toml column_rw --corner tt --at
    vdd=0.8`` wrote at commit 5b92be9 (before the DOUT load and the
    latch's re-sizing) and at 5c2daa3 were run side by side with
-   ``rusage`` after each pattern, while five other ngspice runs used
-   the machine. They took 126.7 s and 126.4 s of CPU, and their first
+   ``rusage`` after each pattern, while five to seven other ngspice
+   runs shared the machine. They took 126.7 s and 126.4 s of CPU, and their first
    patterns 41.0 s for 6,654 iterations and 40.9 s for 6,590. The same
    deck took 89.1 s alone, so CPU time under CI's load can be 1.4 to
    2 times the figure alone, which also accounts for most of the spread
