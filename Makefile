@@ -30,12 +30,23 @@ test: unit signoff
 	@echo "open rows in signoff/pending:"
 	@cat signoff/pending
 
-# outside CI: the whole column and the hold SNM at the crossings of the specification's ranges
+# outside CI: the whole column and the hold SNM at the crossings of the specification's ranges,
+# from 0.6 V to 1.0 V at each crossing's own temperature
 CROSSINGS := ss_hot ff_cold fs_hot sf_hot
+CROSSING_SUPPLIES := 0.6,0.7,0.8,0.9,1.0
+
+# the temperature is given with the supply, or the rows fixed at 70 C add 70 C runs to a cold crossing
+# a cold crossing runs at 70 C only at the supplies of those rows (0.6 V and 0.8 V)
 crossings: netlists layout
 	@failed=""; for corner in $(CROSSINGS); do \
-	    signoff sim sweeps/crossings.toml column_rw --corner $$corner --out build/crossings/column_rw_$$corner || failed="$$failed column_rw/$$corner"; \
-	    signoff sim sweeps/crossings.toml snm_hold --corner $$corner --samples 0 --out build/crossings/snm_hold_$$corner || failed="$$failed snm_hold/$$corner"; \
+	    temp=$$(awk -v corner=$$corner '$$1 == "name" {name = $$3} $$1 == "temp" && name == "\"" corner "\"" {print $$3}' sweeps/crossings.toml); \
+	    if [ -z "$$temp" ]; then failed="$$failed $$corner(no temperature)"; continue; fi; \
+	    at="--at vdd=$(CROSSING_SUPPLIES) --at temp=$$temp"; \
+	    signoff sim sweeps/crossings.toml column_rw --corner $$corner $$at --out build/crossings/column_rw_$$corner || failed="$$failed column_rw/$$corner"; \
+	    if [ "$$temp" != 70 ]; then \
+	        signoff sim sweeps/crossings.toml column_rw --corner $$corner --at vdd=0.6,0.8 --at temp=70 --out build/crossings/column_rw_$${corner}_70c || failed="$$failed column_rw/$$corner/70C"; \
+	    fi; \
+	    signoff sim sweeps/crossings.toml snm_hold --corner $$corner --samples 0 $$at --out build/crossings/snm_hold_$$corner || failed="$$failed snm_hold/$$corner"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings with a failed run:$$failed"; exit 1; fi
 
