@@ -30,23 +30,24 @@ test: unit signoff
 	@echo "open rows in signoff/pending:"
 	@cat signoff/pending
 
-# outside CI: the whole column and the hold SNM at the crossings of the specification's ranges,
-# from 0.6 V to 1.0 V at each crossing's own temperature
+# outside CI: the whole column and the hold SNM at the crossings of the specification's ranges
 CROSSINGS := ss_hot ff_cold fs_hot sf_hot
 CROSSING_SUPPLIES := 0.6,0.7,0.8,0.9,1.0
+comma := ,
 
-# the temperature is given with the supply, or the rows fixed at 70 C add 70 C runs to a cold crossing
-# a cold crossing runs at 70 C only at the supplies of those rows (0.6 V and 0.8 V)
+# column_rw runs each row at its own supply, because a sweep with --at vdd would judge every row at every
+# supply (the 0.8 V access limit at 0.6 V), so the crossing's supplies are checked in values.csv afterwards
+# at a 70 C crossing, --at temp=70 merges the rows fixed at 70 C with the others, which would otherwise run twice
 crossings: netlists layout
 	@failed=""; for corner in $(CROSSINGS); do \
 	    temp=$$(awk -v corner=$$corner '$$1 == "name" {name = $$3} $$1 == "temp" && name == "\"" corner "\"" {print $$3}' sweeps/crossings.toml); \
 	    if [ -z "$$temp" ]; then failed="$$failed $$corner(no temperature)"; continue; fi; \
-	    at="--at vdd=$(CROSSING_SUPPLIES) --at temp=$$temp"; \
-	    signoff sim sweeps/crossings.toml column_rw --corner $$corner $$at --out build/crossings/column_rw_$$corner || failed="$$failed column_rw/$$corner"; \
-	    if [ "$$temp" != 70 ]; then \
-	        signoff sim sweeps/crossings.toml column_rw --corner $$corner --at vdd=0.6,0.8 --at temp=70 --out build/crossings/column_rw_$${corner}_70c || failed="$$failed column_rw/$$corner/70C"; \
-	    fi; \
-	    signoff sim sweeps/crossings.toml snm_hold --corner $$corner --samples 0 $$at --out build/crossings/snm_hold_$$corner || failed="$$failed snm_hold/$$corner"; \
+	    merge=""; if [ "$$temp" = 70 ]; then merge="--at temp=70"; fi; \
+	    signoff sim sweeps/crossings.toml column_rw --corner $$corner $$merge --out build/crossings/column_rw_$$corner || failed="$$failed column_rw/$$corner"; \
+	    for supply in $(subst $(comma), ,$(CROSSING_SUPPLIES)); do \
+	        grep -qE "^[^,]*,$$corner( temp=$$temp(\.0)?)? vdd=$$supply," build/crossings/column_rw_$$corner/spec/values.csv 2>/dev/null || failed="$$failed column_rw/$$corner/$${supply}V"; \
+	    done; \
+	    signoff sim sweeps/crossings.toml snm_hold --corner $$corner --samples 0 --at vdd=$(CROSSING_SUPPLIES) --out build/crossings/snm_hold_$$corner || failed="$$failed snm_hold/$$corner"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings with a failed run:$$failed"; exit 1; fi
 
