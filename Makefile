@@ -32,10 +32,22 @@ test: unit signoff
 
 # outside CI: the whole column and the hold SNM at the crossings of the specification's ranges
 CROSSINGS := ss_hot ff_cold fs_hot sf_hot
+CROSSING_SUPPLIES := 0.6,0.7,0.8,0.9,1.0
+comma := ,
+
+# column_rw runs each row at its own supply, because a sweep with --at vdd would judge every row at every
+# supply (the 0.8 V access limit at 0.6 V), so the crossing's supplies are checked in values.csv afterwards
+# at a 70 C crossing, --at temp=70 merges the rows fixed at 70 C with the others, which would otherwise run twice
 crossings: netlists layout
 	@failed=""; for corner in $(CROSSINGS); do \
-	    signoff sim sweeps/crossings.toml column_rw --corner $$corner --out build/crossings/column_rw_$$corner || failed="$$failed column_rw/$$corner"; \
-	    signoff sim sweeps/crossings.toml snm_hold --corner $$corner --samples 0 --out build/crossings/snm_hold_$$corner || failed="$$failed snm_hold/$$corner"; \
+	    temp=$$(awk -v corner=$$corner '$$1 == "name" {name = $$3} $$1 == "temp" && name == "\"" corner "\"" {print $$3}' sweeps/crossings.toml); \
+	    if [ -z "$$temp" ]; then failed="$$failed $$corner(no temperature)"; continue; fi; \
+	    merge=""; if [ "$$temp" = 70 ]; then merge="--at temp=70"; fi; \
+	    signoff sim sweeps/crossings.toml column_rw --corner $$corner $$merge --out build/crossings/column_rw_$$corner || failed="$$failed column_rw/$$corner"; \
+	    for supply in $(subst $(comma), ,$(CROSSING_SUPPLIES)); do \
+	        grep -qE "^[^,]*,$$corner( temp=$$temp(\.0)?)? vdd=$$supply," build/crossings/column_rw_$$corner/spec/values.csv 2>/dev/null || failed="$$failed column_rw/$$corner/$${supply}V"; \
+	    done; \
+	    signoff sim sweeps/crossings.toml snm_hold --corner $$corner --samples 0 --at vdd=$(CROSSING_SUPPLIES) --out build/crossings/snm_hold_$$corner || failed="$$failed snm_hold/$$corner"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings with a failed run:$$failed"; exit 1; fi
 
