@@ -625,29 +625,43 @@ capacitor, the MIM kick capacitor of the write assist, which acts at
 0.6 V and 0.7 V only. Its sections are crossed with the skewed
 transistor corners in signoff/kick.toml (see Kick at the MIM
 capacitor's sections). Before the write assist, the column held no PDK
-passive at all. The last run of ``make crossings`` was made on the
-extracted column, with the repaired wordline drivers and periphery:
+passive at all. The target runs both benches at 0.6 V, 0.7 V, 0.8 V,
+0.9 V and 1.0 V at each crossing's own temperature. Its last run
+(``make crossings`` at commit 1533205, extracted column, schematic
+drivers and cell) gave:
 
-========= ========== ============ ============ ========== ============
-Crossing  bit errors '1' margin   Read energy  SNM        0.7 V errors
-          0.8 to 1 V at 0.8 V     at 0.8 V     at 0.8 V
-========= ========== ============ ============ ========== ============
-ss, 70 C  0          295 mV       0.253 pJ     310 mV     0
-ff, 0 C   0          269 mV       0.240 pJ     316 mV     0
-fs, 70 C  0          163 mV       0.440 pJ     232 mV     0
-sf, 70 C  0          354 mV       0.238 pJ     324 mV     0
-========= ========== ============ ============ ========== ============
+========= ======= ====== ========== ======== ======== ======= ========= ========
+Crossing  Supply  Errors '1' margin Access   Energy   Trip    '0' time  Hold SNM
+========= ======= ====== ========== ======== ======== ======= ========= ========
+ss, 70 C  0.6 V   0      244.1 mV   219.7 ns 0.136 pJ 0.364 V 52.0 ns   196 mV
+ss, 70 C  0.7 V   0      304.3 mV   45.5 ns  0.182 pJ 0.408 V 18.8 ns   252 mV
+ss, 70 C  0.8 V   0      364.0 mV   25.5 ns  0.247 pJ 0.452 V 9.9 ns    310 mV
+ss, 70 C  1.0 V   0      487.2 mV   9.9 ns   0.399 pJ 0.536 V 4.8 ns    420 mV
+ff, 0 C   0.6 V   0      219.4 mV   218.2 ns 0.121 pJ 0.390 V 26.2 ns   207 mV
+ff, 0 C   0.7 V   0      283.2 mV   45.1 ns  0.175 pJ 0.432 V 9.7 ns    262 mV
+ff, 0 C   0.8 V   0      345.9 mV   25.5 ns  0.230 pJ 0.474 V 5.4 ns    316 mV
+ff, 0 C   1.0 V   0      476.0 mV   10.0 ns  0.386 pJ 0.552 V 2.7 ns    419 mV
+fs, 70 C  0.6 V   0      119.3 mV   220.0 ns 0.413 pJ 0.479 V 34.5 ns   117 mV
+fs, 70 C  0.7 V   0      181.1 mV   45.6 ns  0.263 pJ 0.521 V 12.7 ns   174 mV
+fs, 70 C  0.8 V   0      246.5 mV   25.7 ns  0.331 pJ 0.560 V 7.1 ns    232 mV
+fs, 70 C  1.0 V   0      382.0 mV   10.1 ns  0.480 pJ 0.633 V 3.7 ns    343 mV
+sf, 70 C  0.6 V   0      302.9 mV   218.6 ns 0.139 pJ 0.302 V 21.7 ns   237 mV
+sf, 70 C  0.7 V   0      364.9 mV   45.3 ns  0.170 pJ 0.347 V 10.4 ns   282 mV
+sf, 70 C  0.8 V   0      424.6 mV   25.5 ns  0.231 pJ 0.391 V 6.3 ns    324 mV
+sf, 70 C  1.0 V   0      548.1 mV   10.1 ns  0.380 pJ 0.476 V 3.4 ns    403 mV
+========= ======= ====== ========== ======== ======== ======= ========= ========
 
-Every block works at 0.7, 0.8, 0.9 and 1.0 V at every crossing, and
-the 0.7 V latch failures of the first run at ss, 70 C and fs, 70 C are
-gone with the faster latch. The '1' margin is still lowest at fs, 70 C,
-where the trip point is highest (0.644 V). Two figures there are
-outside a limit at a supply that no row binds, and are recorded only.
-The read energy at fs, 70 C is 0.507 pJ at 0.9 V and 0.575 pJ at
-1.0 V, against the 0.5 pJ that the specification binds at 0.8 V and
-``tt``, because the wordline drivers' leakage and the charge of every
-node grow with the supply. At 0.7 V, outside the range, the '1' margin
-at fs, 70 C is 97 mV.
+Every read and write is right at every crossing from 0.6 V to 1.0 V,
+0.9 V included (not tabled). The '1' margin is least at fs, 70 C,
+0.6 V, where the trip point is highest for that supply, and the read
+energy is greatest at fs, 70 C, 1.0 V. Below 0.8 V the access time
+follows the strobe delay of the timing table. The hold SNM figures
+are nominal and least at fs, 70 C, 0.6 V (117 mV), where the SNM rows
+bind mean less four sigma. Against the run of the column before the
+low-voltage mode, the read energy at fs, 70 C fell from 0.440 pJ to
+0.331 pJ at 0.8 V and from 0.575 pJ to 0.480 pJ at 1.0 V with the
+re-sized wordline drivers, and the '1' margin there at 0.7 V rose
+from 97 mV to 181 mV with the re-sized read buffer.
 
 The first run, on the schematic column with estimated wire loads, gave
 1.28 pJ at fs, 70 C, 0.8 V, of which 1.13 pJ was charge from VDDWL over
