@@ -7,11 +7,11 @@ E {}
 T {native header on the row select, cuts MP2 off when idle, and at L=0.55 leaks a third as much as at L=0.5} 340 -360 0 0 0.15 0.15 {}
 T {lvt at the shortest length, sized for the 0.6 V rise at ss_cold and sf_cold} 340 -160 0 0 0.15 0.15 {}
 T {lvt, L=0.35 is 3.5 times as strong as L=0.15 at ss_cold, 0.6 V, small to spare the rise} 340 140 0 0 0.15 0.15 {}
-T {lvt, L=0.5 leaks an eighth as much as L=0.35 while the row is selected} 40 -160 0 0 0.15 0.15 {}
+T {lvt, L=0.45 leaks a third as much as L=0.35 while the row is selected, and the width keeps the fall} 40 -160 0 0 0.15 0.15 {}
 T {lvt, L=0.35 for the 0.6 V rise at ss_cold} 40 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MP1
-W=4.0
-L=0.5
+W=8.0
+L=0.45
 nf=1
 mult=1
 model=pfet_01v8_lvt

@@ -1199,13 +1199,14 @@ Read energy at 0.6 V
    conducts, so the node between the two settles only 0.13 V to 0.2 V
    below VDDWL. At fs, 70 C the selected read driver added 0.60 uA
    while its row was high, the off-current of its lvt 4/0.35 input
-   pull-up (MP1) at a fast-PMOS corner. The fix was the first attempt:
+   pull-up (MP1) at a fast-PMOS corner. The headers are now longer and
+   MP1 is longer and wider:
 
    ========== ============================= =========================
    Device     Before                        Now
    ========== ============================= =========================
    MNH, read  nfet_03v3_nvt 6/0.5           nfet_03v3_nvt 10/0.55
-   MP1, read  pfet_01v8_lvt 4/0.35          pfet_01v8_lvt 4/0.5
+   MP1, read  pfet_01v8_lvt 4/0.35          pfet_01v8_lvt 8/0.45
    MNH, write nfet_03v3_nvt 4/0.5           nfet_03v3_nvt 8/0.55
    ========== ============================= =========================
 
@@ -1223,32 +1224,38 @@ Read energy at 0.6 V
    ================================ ==================== ====================
    idle read driver, ff, 70 C       16.6 nA              6.9 nA
    idle write driver, ff, 70 C      11.2 nA              5.2 nA
-   selected read driver, fs, 70 C   603 nA               79 nA
+   selected read driver, fs, 70 C   603 nA               174 nA
    RWL rise, ss_cold, 0.6 V / 0.8 V 8.1 ns / 2.45 ns     9.5 ns / 2.83 ns
    WWL rise, ss_cold, 0.6 V / 0.8 V 8.2 ns / 2.24 ns     9.1 ns / 2.39 ns
-   RWL fall, sf_cold, 0.6 V         7.6 ns               23.7 ns
+   RWL fall, sf_cold, 0.6 V         7.6 ns               12.9 ns
    ================================ ==================== ====================
 
-   The rise is from the input's 50 % to the output's 50 %. ``signoff
-   sim signoff/rocky.toml column_rw --corner C --at vdd=V --at temp=T``
-   on the extracted column gave, before (clean-clone run of commit
-   7a65748) and after:
+   The rise and fall are from the input's 50 % to the output's 50 %.
+   The first attempt had MP1 at 4/0.5, which leaked 79 nA but took
+   23.7 ns to bring RWL down at ``sf_cold``, 0.6 V. The cell that read
+   '0' then fought the precharge for longer, RBL ended the 40 ns
+   precharge phase 32 mV below VDD in ``cell_margin_mc`` (nominal), and
+   the '1' margin at ``sf_cold``, 0.6 V fell from 330.7 mV to
+   311.3 mV. At 8/0.45 the fall is 5.3 ns longer than before, RBL is
+   back within 3.2 mV of VDD when the read after a '0' releases the
+   precharge at ``sf_cold``, 0.6 V (``column_rw``, extracted), and
+   lengths of 0.4 um to 0.5 um and stacks of two lay on the same trade
+   between the fall and the leakage. ``signoff sim signoff/rocky.toml
+   column_rw --corner C --at vdd=V --at temp=T`` on the extracted
+   column gave, before (clean-clone run of commit 7a65748), with MP1 at
+   4/0.5, and now:
 
-   ========= ======= ============== ============== ============== ===========
-   Corner    Supply  Energy         VDDWL part     '0' time       RWL delay
-   ========= ======= ============== ============== ============== ===========
-   ff, 70 C  0.6 V   0.601, 0.385   0.458, 0.238   13.3, 13.6     1.36, 1.41
-   fs, 70 C  0.6 V   0.581, 0.413   0.331, 0.164   34.1, 34.5     2.37, 2.45
-   ss_cold   0.6 V   0.126, 0.126   0.066, 0.066   139.1, 142.7   7.95, 9.33
-   sf_cold   0.6 V   0.125, 0.134   0.067, 0.066   50.8, 51.6     7.45, 8.00
-   fs_cold   0.6 V   0.143, 0.138   0.084, 0.075   87.6, 90.7     3.87, 4.17
-   ss_cold   0.8 V   0.223, 0.228   0.135, 0.136   13.97, 15.47   2.45, 2.83
-   ========= ======= ============== ============== ============== ===========
+   ========= ======= ===================== ===================== ===================
+   Corner    Supply  Energy                VDDWL part            '1' margin
+   ========= ======= ===================== ===================== ===================
+   ff, 70 C  0.6 V   0.601, 0.385, 0.390   0.458, 0.238, 0.247   181.6 mV (all)
+   fs, 70 C  0.6 V   0.581, 0.413, 0.432   0.331, 0.164, 0.183   119.3 mV (all)
+   sf_cold   0.6 V   0.125, 0.134, 0.124   0.067, 0.066, 0.065   330.7, 311.3, 327.7
+   ========= ======= ===================== ===================== ===================
 
-   Energies are in pJ and times in ns. Every run read and wrote
-   right. The '0' time at ``ss_cold``, 0.8 V grew by 1.5 ns, more than
-   the RWL delay, because the slower header delays the last part of
-   the rise. At ``sf_cold`` the slower RWL fall leaves the cell that
-   read '0' drawing from the precharge for longer, which adds 0.009 pJ
-   from VDD. The '1' margin at ``sf_cold``, 0.6 V fell from 330.7 mV
-   to 311.3 mV and did not change at the other corners.
+   Energies are in pJ. Every run read and wrote right. With MP1 at
+   4/0.5, which changes neither the rise nor the '0' read, the '0'
+   time at ``ss_cold`` went from 139.1 ns to 142.7 ns at 0.6 V and from
+   13.97 ns to 15.47 ns at 0.8 V, more than the RWL delay (7.95 ns to
+   9.33 ns and 2.45 ns to 2.83 ns), because the slower header delays
+   the last part of the rise.
