@@ -3,6 +3,7 @@ cell_margin_mc: '1' margin and '0' slack of one 9T cell against 63 leaking cells
 .include timing.inc
 .include lib/drive.spice
 .include lib/port_load.spice
+.include lib/wwl_row_load.spice
 
 * supplies
 vcolumn vpwr 0 {vdd}
@@ -10,6 +11,8 @@ vwordline vpwr_wl 0 {vdd}
 vbench vpwr_bench 0 {vdd}
 
 * schedule: read the stored '1', write the cell to 0, read the '0'
+* the write follows the column's, with D and WE at t_data, the row select 1 ns later for twrite,
+* and WE held twehold past the row select
 .param tedge = 200p
 .param t_release1 = {tprecharge}
 .param t_select1 = {t_release1 + trelease}
@@ -18,11 +21,17 @@ vbench vpwr_bench 0 {vdd}
 .param t_data = {t_latch1 + 3n}
 .param t_write = {t_data + 1n}
 .param t_write_end = {t_write + twrite}
+.param twe = {1n + twrite + twehold}
 .param t_release2 = {max(t_latch1 + 2n + tprecharge, t_write_end + tgap - trelease)}
 .param t_select2 = {t_release2 + trelease}
 .param t_strobe2 = {t_select2 + tstb}
 .param t_latch2 = {t_strobe2 + tstrobe}
-.param tstop = {t_latch2 + 10n}
+
+* the held '0' is checked only once RBX is low again, and below 0.8 V RBL comes back only after the read
+* wordline has fallen, about 30 ns after the latch instant at sf_cold, 0.6 V (signoff sim signoff/rocky.toml
+* cell_margin_mc --corner sf_cold --at vdd=0.6 --samples 0), so the run ends two precharge phases after the read
+.param tend = {vdd < 0.8 ? 2n + 2 * tprecharge : 10n}
+.param tstop = {t_latch2 + tend}
 .csparam t_check1 = {t_data}
 .csparam t_written = {t_release2}
 .csparam t_check2 = {tstop - 0.2n}
@@ -37,16 +46,28 @@ vrin rin_in 0 pwl(0 0
 vstrobe strobe_in 0 pwl(0 0
 + {t_strobe1} 0 {t_strobe1 + tedge} {vdd} {t_latch1} {vdd} {t_latch1 + tedge} 0
 + {t_strobe2} 0 {t_strobe2 + tedge} {vdd} {t_latch2} {vdd} {t_latch2 + tedge} 0)
-vwblb wblb_in 0 pwl(0 0 {t_data} 0 {t_data + tedge} {vdd} {t_write_end + 1n} {vdd} {t_write_end + 1n + tedge} 0)
-vwwl wwl_in 0 pwl(0 0 {t_write} 0 {t_write + tedge} {vdd} {t_write_end} {vdd} {t_write_end + tedge} 0)
+vwe we_in 0 pwl(0 0 {t_data} 0 {t_data + tedge} {vdd} {t_data + twe} {vdd} {t_data + twe + tedge} 0)
+vwa wa_in 0 pwl(0 0
++ {t_data + tassist} 0 {t_data + tassist + tedge} {vdd * assist} {t_data + twe} {vdd * assist} {t_data + twe + tedge} 0)
+vwin win_in 0 pwl(0 0 {t_write} 0 {t_write + tedge} {vdd} {t_write_end} {vdd} {t_write_end + tedge} 0)
 
-* bench buffers; WBL stays low, so the write stores 0
+* bench buffers; D stays low, so the write stores 0
 xdrive_pchb pchb_in pchb vpwr_bench 0 drive
 xdrive_rin rin_in rin vpwr_bench 0 drive
 xdrive_strobe strobe_in strobe vpwr_bench 0 drive
-xdrive_wbl 0 wbl vpwr_bench 0 drive
-xdrive_wblb wblb_in wblb vpwr_bench 0 drive
-xdrive_wwl wwl_in wwl vpwr_bench 0 drive
+xdrive_d 0 d vpwr_bench 0 drive
+xdrive_we we_in we vpwr_bench 0 drive
+xdrive_wa wa_in wa vpwr_bench 0 drive
+xdrive_win win_in win vpwr_bench 0 drive
+
+* write path of the column
+* below 0.8 V the cell can't be written at fs_cold without the assist, and the recovery of the node
+* written high, which sets the next '0' read, follows the WWL edge and WE held past it, so the cell is
+* written through the column's own drivers and not from bench buffers
+xwwl win wwl vpwr_wl 0 wwl_driver
+xrow_write wwl vpwr 0 wwl_row_load
+xwrite we d wbl wblb vssw vpwr 0 write_driver
+xassist wa vssw vpwr 0 write_assist
 
 * read wordline, with the other 31 cells of the row
 xwl rin rwl vpwr_wl 0 wl_driver
@@ -125,6 +146,17 @@ xload63 rbl 0 q_load qb_load 0 read_port
 * read bitline wire of the drawn column, 33.7 fF in its extraction (signoff run signoff/column.toml)
 crbl_wire rbl 0 33.7f
 
+* write bitline wires of the drawn column (signoff run signoff/column.toml)
+cwire_wbl wbl 0 37.1f
+cwire_wblb wblb 0 57.9f
+
+* access devices of the 63 unselected cells, storage side at VDD, with half of each junction as in cell_write_mc
+* one device of multiplicity 63 carries their current exactly with nominal devices, and with mismatch the 63
+* share one draw, which costs little because leaving them out moved the '0' figures by under 0.2 ns
+* (signoff sim signoff/rocky.toml cell_margin_mc --at vdd=0.6 --samples 0, ss_cold and sf_cold)
+xaccess_wbl wbl 0 vpwr 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 nf=1 ad=0.17955 pd=1.545 as=0.3654 ps=3.1 nrd=0.23 nrs=0.23 sa=0 sb=0 sd=0 mult=1 m=63
+xaccess_wblb wblb 0 vpwr 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 nf=1 ad=0.17955 pd=1.545 as=0.3654 ps=3.1 nrd=0.23 nrs=0.23 sa=0 sb=0 sd=0 mult=1 m=63
+
 * periphery
 xprecharge pchb rbl vpwr precharge
 xbuffer rbl rbx vpwr 0 read_buffer
@@ -142,7 +174,9 @@ rprobe probe rbl 1e12
 .ic v(xcell.q) = {vdd} v(xcell.qb) = 0
 .ic v(xlatch.n) = {vdd}
 
-.tran 200p {tstop}
+* below 0.8 V the step grows with the strobe delay, so that the longer schedule takes no more steps
+.param tstep = {200p * max(1, tstb / 25n)}
+.tran {tstep} {tstop}
 .save v(rbl) v(rbx) v(dout) v(strobe) v(rin) v(rwl) v(vpwr) v(xcell.q) v(q_load) v(probe)
 
 .control
@@ -150,6 +184,7 @@ let errors = 0
 let one_min = 1e3
 let slack_min = 1e3
 let zero_max = 0
+let select_max = 0
 let latch_max = 0
 
 * alter switches the background without a reset, which would read the PDK again, and .ic still applies at every run
@@ -215,6 +250,9 @@ while background < 2
       if t_zero - t_rwl > zero_max
         let zero_max = t_zero - t_rwl
       end
+      if t_zero - t_select > select_max
+        let select_max = t_zero - t_select
+      end
       * DOUT moves only when the '1' before it was read
       meas tran dout_before find v(dout) at=$&t_open_zero
       if dout_before > half
@@ -253,10 +291,12 @@ if errors = 0
   let margin_one_v = one_min - trip
   let zero_slack_ns = slack_min * 1e9
   let zero_cross_ns = zero_max * 1e9
+  let zero_time_ns = select_max * 1e9
   let latch_ns = latch_max * 1e9
   echo "margin_one_v = $&margin_one_v"
   echo "zero_slack_ns = $&zero_slack_ns"
   echo "zero_cross_ns = $&zero_cross_ns"
+  echo "zero_time_ns = $&zero_time_ns"
   echo "latch_ns = $&latch_ns"
   echo "one_level_v = $&one_min"
   echo "trip_v = $&trip"
