@@ -28,8 +28,9 @@ vbench vpwr_bench 0 {vdd}
 .param t_latch2 = {t_strobe2 + tstrobe}
 
 * the held '0' is checked only once RBX is low again, and below 0.8 V RBL comes back only after the read
-* wordline has fallen, about 30 ns after the latch instant at sf_cold, 0.6 V (signoff sim signoff/rocky.toml
+* wordline has fallen, 13.9 ns after the latch instant at sf_cold, 0.6 V (signoff sim signoff/rocky.toml
 * cell_margin_mc --corner sf_cold --at vdd=0.6 --samples 0), so the run ends two precharge phases after the read
+* to leave the slowest samples time to settle
 .param tend = {vdd < 0.8 ? 2n + 2 * tprecharge : 10n}
 .param tstop = {t_latch2 + tend}
 .csparam t_check1 = {t_data}

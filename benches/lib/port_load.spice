@@ -2,8 +2,8 @@
 
 * A cell that is not written reaches RBL and RWL only through its read port, while its core just holds
 * Q and QB. These subcircuits keep the read port with Q and QB as ports, and tests/test_loads.tcl checks
-* it against build/spice/bitcell9t.spice. The access devices are left out, because the bench writes
-* its selected cell from a bench buffer, which the junctions of 63 unselected cells do not slow.
+* it against build/spice/bitcell9t.spice. The access devices of the unselected cells load only the
+* write bitlines, where the bench places them as one device of multiplicity 63 on each side.
 
 .subckt read_port RBL RWL Q QB VSS
 * read port, sized as in bitcell9t
