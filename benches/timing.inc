@@ -5,13 +5,12 @@
 * strobe delay from the row select
 * from 0.8 V up it is set by a four-sigma weak cell reading '0' at ss_cold, taken as twice the nominal discharge time
 * at 0.6 V and 0.7 V it was set from the mean plus four sigma of the time from the row select to RBX rising
-* on a '0' (212.6 ns and 43.4 ns), from 100 mismatch samples of one cell at ss_cold, which is slower than fs_cold
-* cell_margin_mc prints that time as zero_time_ns and gives 194.9 ns at 0.6 V and 42.1 ns at 0.7 V, which
-* disagree with those figures and leave the entries 20.1 ns and 1.9 ns above the bench's
-* (signoff sim signoff/rocky.toml cell_margin_mc --corner ss_cold --at vdd=0.6 --samples 100, and the same at 0.7 V)
-* the 0.6 V figure is the goal zero_time_0v6_ss_cold_p4s_ns of the rows zero_time_0v6_ss_cold_mean and _sigma
-* the time is skewed toward slow cells, and the slowest of the 100 samples at 0.6 V (195.6 ns) lies past the
-* four-sigma point
+* on a '0' (212.6 ns and 43.4 ns) in 100 mismatch samples of one cell at ss_cold, which is slower than fs_cold,
+* from a scratch deck
+* cell_margin_mc now prints that time as zero_time_ns, and its goal zero_time_0v6_ss_cold_p4s_ns gives 195.2 ns
+* (clean-clone sign-off run of commit bde6319), 19.8 ns inside the 0.6 V entry
+* at 0.7 V it gave 42.1 ns (signoff sim signoff/rocky.toml cell_margin_mc --corner ss_cold --at vdd=0.7
+* --samples 100, commit c5731ab)
 .param tstb = {supply_table(215n, 44n, 25n, 10n)}
 
 * strobe pulse, which reaches the latch's STROBE pin at least 39.0 ns, 9.9 ns and 5.0 ns wide at 0.6, 0.7 and 0.8 V (fs_cold)

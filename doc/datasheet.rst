@@ -208,10 +208,13 @@ at the latch's STROBE pin, at least 39.0 ns, 9.9 ns and 5.0 ns at
 0.6 V, 0.7 V and 0.8 V at ``fs_cold`` after the bench buffer.
 
 The strobe delay at 0.8 V and 1.0 V is set by the slow-NMOS corners,
-where a four-sigma weak cell still leaves more than 14 ns before the
-latch closes at 0.8 V. At 0.6 V and 0.7 V it is the mean plus four
-sigma of the '0' time from the row select to RBX at ``ss_cold``, from
-100 mismatch samples of a scratch deck of one cell, and the precharge
+where a four-sigma weak cell still leaves more than 12 ns before the
+latch closes at 0.8 V. At 0.6 V and 0.7 V it covers the mean plus four
+sigma of the '0' time from the row select to RBX at ``ss_cold`` over
+100 mismatch samples of ``cell_margin_mc``, 195.2 ns in the clean-clone
+sign-off run of commit bde6319 and 42.1 ns in ``signoff sim
+signoff/rocky.toml cell_margin_mc --corner ss_cold --at vdd=0.7
+--samples 100``, and the precharge
 time brings RBL within 5 mV of VDD at ``sf_cold``. The strobe pulse at
 0.6 V covers the latch's 24.3 ns at ``sf_cold``. The write pulse covers the slowest cell flip at
 ``fs_cold``, and the write pulse with the gap covers the recovery of the
@@ -222,11 +225,13 @@ Electrical characteristics
 
 The tables and curves of this section and of the model and records
 sections come from runs made before the wordline drivers, the write
-driver and the bench buffers were changed for the low-voltage mode.
-The figures of the sign-off run after the change are in the README
-(``signoff run signoff/rocky.toml`` on a clean clone). They differ most
-in the read energy at 70 C (0.337 pJ in place of 0.440 pJ at fs, 70 C,
-0.8 V) and the RWL delay.
+driver, the bench buffers, the latch and the read buffer were changed
+for the low-voltage mode. The figures of the sign-off run after the
+change are in the README (``signoff run signoff/rocky.toml`` on a clean
+clone of commit bde6319). They differ most in the read energy at 70 C
+(0.325 pJ in place of 0.440 pJ at fs, 70 C, 0.8 V), the '1' margin,
+which rose by about 70 mV with the read buffer's lower trip point, and
+the RWL delay.
 
 The corners are the PDK's process sections with the supply and
 temperature below. Section ``fs`` is slow NMOS with fast PMOS, and
@@ -316,10 +321,8 @@ to the column.
 The read energy splits into the column's part, drawn from VDD, and the
 wordline driver's part, drawn from VDDWL, which holds the selected RWL
 driver's charge and the leakage of all 128 drivers over the read cycle.
-Figures of the read with the most energy, at 0.8 V from ``signoff sim
-signoff/rocky.toml column_rw --corner C --at vdd=0.8 --at temp=T``
-before the latch's re-sizing for 0.6 V, and at 0.6 V from the
-clean-clone sign-off run after it (extracted):
+Figures of the read with the most energy, from the clean-clone
+sign-off run of commit bde6319 (extracted column, schematic drivers):
 
 .. list-table::
    :header-rows: 1
@@ -329,32 +332,33 @@ clean-clone sign-off run after it (extracted):
      - Wordline drivers (VDDWL)
      - Read energy
    * - tt, 27 C, 0.8 V
-     - 0.085 pJ
-     - 0.144 pJ
-     - 0.229 pJ
+     - 0.097 pJ
+     - 0.147 pJ
+     - 0.244 pJ
    * - ff, 70 C, 0.8 V
-     - 0.110 pJ
-     - 0.175 pJ
-     - 0.284 pJ
+     - 0.111 pJ
+     - 0.167 pJ
+     - 0.278 pJ
    * - fs, 70 C, 0.8 V
-     - 0.146 pJ
-     - 0.191 pJ
-     - 0.337 pJ
+     - 0.156 pJ
+     - 0.168 pJ
+     - 0.325 pJ
    * - tt, 27 C, 0.6 V
-     - 0.051 pJ
+     - 0.053 pJ
      - 0.074 pJ
-     - 0.126 pJ
+     - 0.127 pJ
    * - ff, 70 C, 0.6 V
      - 0.143 pJ
-     - 0.458 pJ
-     - 0.601 pJ
+     - 0.247 pJ
+     - 0.390 pJ
    * - fs, 70 C, 0.6 V
-     - 0.251 pJ
-     - 0.331 pJ
-     - 0.581 pJ
+     - 0.249 pJ
+     - 0.183 pJ
+     - 0.432 pJ
 
-At 0.6 V and 70 C the read energy is over 0.5 pJ, mostly from the
-wordline drivers' leakage over the 300 ns read cycle (signoff/pending).
+At 0.6 V and 70 C most of the read energy is charge drawn over the
+300 ns read cycle, mostly by the wordline drivers at ff and by the
+column at fs.
 
 All reads and writes of rows 0 and 63 in the checkerboard, all-0, all-1
 and worst-case leakage patterns are correct at every corner at 0.8 V,

@@ -1171,8 +1171,8 @@ Rows of the read at 0.6 V
    0.601 pJ at ff, 70 C and 0.581 pJ at fs, 70 C, against 0.126 pJ at
    ``tt``. The wordline drivers draw 0.458 pJ and 0.331 pJ of that from
    VDDWL, most of it their leakage over the read cycle, and the column
-   0.143 pJ and 0.251 pJ. No cut of that leakage has been tried, so both
-   rows stand in signoff/pending with these figures. The run took
+   0.143 pJ and 0.251 pJ. Both rows stood in signoff/pending with these
+   figures until the cut described under Read energy at 0.6 V. The run took
    18 min 50 s and 124.4 CPU minutes on 8 cores. In it ``column_rw``
    at ``tt``, 0.8 V took 175.0 s of CPU alone (two other runs on other
    cores) against 89.1 s before the latch's re-sizing, and its first
@@ -1243,7 +1243,8 @@ Read energy at 0.6 V
    between the fall and the leakage. ``signoff sim signoff/rocky.toml
    column_rw --corner C --at vdd=V --at temp=T`` on the extracted
    column gave, before (clean-clone run of commit 7a65748), with MP1 at
-   4/0.5, and now:
+   4/0.5, and now (the same figures as the clean-clone sign-off run of
+   commit bde6319):
 
    ========= ======= ===================== ===================== ===================
    Corner    Supply  Energy                VDDWL part            '1' margin
@@ -1259,3 +1260,54 @@ Read energy at 0.6 V
    13.97 ns to 15.47 ns at 0.8 V, more than the RWL delay (7.95 ns to
    9.33 ns and 2.45 ns to 2.83 ns), because the slower header delays
    the last part of the rise.
+
+'0' slack with mismatch at 0.6 V
+   ``cell_margin_mc`` first printed no figure at 0.6 V. It counted every
+   '0' read as wrong, because RBX was still high 10 ns after the latch
+   instant, where the run ended, and once the run was longer the write
+   of 0 failed at ``fs_cold``, because the bench wrote its cell from
+   bench buffers without the assist. The cell is now written through
+   the column's own write wordline driver and row load, write driver and
+   write assist, with the drawn write bitline wires and the 63 unselected
+   access devices on each write bitline, and below 0.8 V the run ends
+   two precharge phases after the second read. At 0.8 V the '1' margin
+   did not move and the '0' figures moved by under 0.01 ns at ``tt``,
+   ``ss_cold``, ``fs_cold`` and ``ff_hot``, and the planted circuit
+   fault still gives 2 wrong reads. A run at 0.8 V now takes 4.1 s of
+   CPU against 3.2 s.
+
+   With the bench-buffer write the output step that grows with the
+   strobe delay moved the slack at ``sf_cold``, 0.6 V by 2.7 ns, because
+   the node written high recovered slowly from about 0.31 V after a WWL
+   fall that overshot by 150 mV. With the column's write path the
+   grown step (1.72 ns at 0.6 V) moves every figure by at most 0.21 ns
+   and 0.3 mV against a 200 ps step at ``ss_cold`` and ``sf_cold``
+   (nominal devices), and a run takes 3.6 s in place of 12 s.
+
+   The clean-clone sign-off run of commit bde6319 gave, over 100
+   samples at 0.6 V:
+
+   ================ ========= ======== ====================
+   Figure           Corner    Mean     Sigma
+   ================ ========= ======== ====================
+   '0' slack        ss_cold   119.4 ns 14.96 ns
+   '0' slack        fs_cold   169.0 ns 10.15 ns
+   '0' slack        sf_cold   208.1 ns 8.21 ns
+   '0' time         ss_cold   135.2 ns 14.99 ns
+   '0' time         fs_cold   84.7 ns  10.17 ns
+   ================ ========= ======== ====================
+
+   The slack at mean less four sigma is 59.5 ns, 128.4 ns and 175.3 ns,
+   and the '0' time from the row select at mean plus four sigma is
+   195.2 ns at ``ss_cold``, so the 215 ns strobe delay has 19.8 ns to
+   spare. It was set from 212.6 ns in a scratch deck that was not kept,
+   and the difference was not traced. At 0.7 V ``signoff sim
+   signoff/rocky.toml cell_margin_mc --corner ss_cold --at vdd=0.7
+   --samples 100`` at commit c5731ab gave 42.1 ns against the 44 ns
+   entry (29.4 ns at ``fs_cold``). The '0' time is skewed toward slow
+   cells, and the slowest of the 100 samples at ``ss_cold``, 0.6 V
+   (195.8 ns) lies past the four-sigma point, so mean plus four sigma
+   understates the tail somewhat. With the column's write path
+   ``sf_cold`` reads its '0' fastest, because the node written high is at 0.58 V when the row
+   is selected, against 0.42 V with the bench-buffer write.
+

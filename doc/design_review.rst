@@ -296,9 +296,9 @@ that covers it are listed below.
      - minor
      - The datasheet splits the read energy into the column's part
        (VDD) and the wordline drivers' part (VDDWL) at ``tt`` and at
-       ff and fs, 70 C, at 0.8 V and 0.6 V: 0.085 pJ against 0.144 pJ
-       at ``tt``, 0.8 V, and 0.143 pJ against 0.458 pJ at ff, 70 C,
-       0.6 V.
+       ff and fs, 70 C, at 0.8 V and 0.6 V: 0.097 pJ against 0.147 pJ
+       at ``tt``, 0.8 V, and 0.143 pJ against 0.247 pJ at ff, 70 C,
+       0.6 V (clean-clone sign-off run of commit bde6319).
      - figures ``energy_column_pj`` and ``energy_wordline_pj`` of
        ``column_rw``
    * - X4
@@ -368,8 +368,9 @@ that covers it are listed below.
      - CI time would not close with the rows at 0.6 V, which run a
        schedule three to ten times longer at the same time steps.
      - serious
-     - Below 0.8 V the output step of ``column_rw`` grows with the
-       strobe delay, no '1'-margin mismatch row is added at 0.6 V,
+     - Below 0.8 V the output steps of ``column_rw`` and
+       ``cell_margin_mc`` grow with the strobe delay, no '1'-margin
+       mismatch row is added at 0.6 V,
        0.7 V runs in CI at ``ss_cold`` and ``fs_cold`` only, and each
        new deck is timed before its rows land (README).
      - the clean-clone runs in the README
@@ -406,11 +407,13 @@ that covers it are listed below.
      - ``cell_write_mc`` prints ``lifted_gap_v``, the level of the node
        written high at the end of the 60 ns gap: 568.8 mV mean, 12.2 mV
        sigma and 536.8 mV at the least in 30 samples at ``sf_cold``,
-       0.6 V. The '0' slack with mismatch at 0.6 V is to run at
-       ``sf_cold`` as well as ``ss_cold`` and ``fs_cold``, on the read
-       path at 0.6 V that is not built yet.
-     - figure ``lifted_gap_v`` of ``cell_write_mc``; the '0' slack row
-       at 0.6 V stands in signoff/pending (``lowvoltage-read``)
+       0.6 V. ``cell_margin_mc`` now writes its cell through the
+       column's write wordline driver, write driver and assist, and its
+       '0' slack with mismatch at 0.6 V runs at ``sf_cold`` as well as
+       ``ss_cold`` and ``fs_cold``: 175.3 ns at mean less four sigma at
+       ``sf_cold``.
+     - figure ``lifted_gap_v`` of ``cell_write_mc``; rows
+       ``zero_slack_0v6_sf_cold_mean`` and ``_sigma`` with their goal
    * - W3
      - The kick was never run with the MIM capacitor at its low
        section, where the floor at fs, 70 C, 0.6 V fell to 84 mV on the

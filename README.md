@@ -1,6 +1,6 @@
 # rocky-bitline
 
-Rocky-bitline is the read path of a low-voltage SRAM macro on SKY130. One read bitline (RBL) carries 64 9T cells, each a 6T core with a three-device read port. N1 connects RBL to the inner node X under the read wordline, N2 pulls X to VSS when QB is high, and N3 ties X to RWL when Q is high. In an unselected row RWL is low, so X sits at 0 V through N2 or N3 whatever the cell stores, and every unselected cell leaks onto RBL alike (the 9T read port of *A 9T SRAM with data-independent read-bitline leakage and RBL boosting for ultra-low-voltage operation*, Section III.A). A PMOS precharge, a tri-state write driver, wordline drivers, a skewed-inverter read buffer and a strobed static latch complete the column. It reads any data pattern at 0.8 V and works from 0.8 V to 1.0 V between 0 C and 70 C. Below 0.8 V the column runs in a low-voltage mode, in which a negative-bitline write assist under the input WA writes it down to 0.6 V at every corner and the read path, with its own strobe delay, strobe pulse and precharge time, reads it there. The read energy at 0.6 V and 70 C is over its 0.5 pJ and the '0' slack with mismatch at 0.6 V is not built yet (Open items).
+Rocky-bitline is the read path of a low-voltage SRAM macro on SKY130. One read bitline (RBL) carries 64 9T cells, each a 6T core with a three-device read port. N1 connects RBL to the inner node X under the read wordline, N2 pulls X to VSS when QB is high, and N3 ties X to RWL when Q is high. In an unselected row RWL is low, so X sits at 0 V through N2 or N3 whatever the cell stores, and every unselected cell leaks onto RBL alike (the 9T read port of *A 9T SRAM with data-independent read-bitline leakage and RBL boosting for ultra-low-voltage operation*, Section III.A). A PMOS precharge, a tri-state write driver, wordline drivers, a skewed-inverter read buffer and a strobed static latch complete the column. It reads any data pattern at 0.8 V and works from 0.8 V to 1.0 V between 0 C and 70 C. Below 0.8 V the column runs in a low-voltage mode, in which a negative-bitline write assist under the input WA writes it down to 0.6 V at every corner and the read path, with its own strobe delay, strobe pulse and precharge time, reads it there. Every project row of the low-voltage mode is met.
 
 ```
    RIN0..63  WIN0..63
@@ -26,32 +26,32 @@ Rocky-bitline is the read path of a low-voltage SRAM macro on SKY130. One read b
 
 The datasheet, doc/datasheet.rst, gives the operation, the timing table, the electrical characteristics at every corner and against supply and temperature, the mismatch statistics, the model and its agreement with the transistors, and the conditions of use, with plots made by committed scripts.
 
-Every figure below comes from one whole sign-off run of each configuration, as `.ci/run` calls it on a clean clone (`signoff run signoff/NAME.toml`). In signoff/rocky.toml the column is simulated from its extraction (capacitance only), while the wordline drivers, the 31 other cells of each active row and the testbenches of results 4 and 5 stay on schematic transistors, as the specification asks. The sign-off command calls a figure schematic when any block of its testbench is schematic, so the source column below is taken from the configuration. The configurations of kind analog simulate only drawn blocks and PDK devices placed in the testbench.
+Every figure below comes from one whole sign-off run of each configuration, as `.ci/run` calls it on a clean clone of commit bde6319 (`signoff run signoff/NAME.toml`). In signoff/rocky.toml the column is simulated from its extraction (capacitance only), while the wordline drivers, the 31 other cells of each active row and the testbenches of results 4 and 5 stay on schematic transistors, as the specification asks. The sign-off command calls a figure schematic when any block of its testbench is schematic, so the source column below is taken from the configuration. The configurations of kind analog simulate only drawn blocks and PDK devices placed in the testbench.
 
 | Result | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | 1: reads and writes of rows 0 and 63, four patterns, 0.8 V | 0 bit errors | 0 | tt, ss_cold, ff_hot, fs_cold, sf_cold | extracted column, schematic drivers |
 | 2: '1' bitline above the trip point at the latch instant, 0.8 V | at least 100 mV | 281 mV (worst) | fs_cold | extracted column, schematic drivers |
-| 3: read access time, RWL to DOUT, 0.8 V | at most 50 ns | 25.3 ns | ss_cold | extracted column, schematic drivers |
+| 3: read access time, RWL to DOUT, 0.8 V | at most 50 ns | 25.0 ns | ss_cold | extracted column, schematic drivers |
 | 4: mismatch margin, mean less four sigma of 100 samples, 0.8 V | at least 40 mV | 365 mV | ss_cold | schematic |
 | 4: the same | at least 40 mV | 294 mV | ff_hot at 0.8 V | schematic |
 | 5: hold SNM, mean less four sigma of 100 samples | at least 60 mV | 284 mV | ss_cold | schematic |
 | 6: standby leakage a bit | at most 20 nA | 4.66 nA | ff_hot (1.0 V) | extracted column, schematic drivers |
 | 6: the same, column alone (signoff/column.toml) | at most 20 nA | 4.64 nA | ff_hot (1.0 V) | extracted column |
-| 7: read energy | at most 0.5 pJ | 0.239 pJ | tt | extracted column, schematic drivers |
+| 7: read energy | at most 0.5 pJ | 0.244 pJ | tt | extracted column, schematic drivers |
 | model access time against the transistors | at most 10 % | 1.4 % | tt | model against extracted column |
 | model access time, at every corner | at most 10 % | 2.5 % (worst) | sf_cold | model against extracted column |
-| model '1' level at the latch instant | within 10 mV | 2.9 mV (worst) | ff_hot (1.0 V) | model against extracted column |
-| model '0' time, RWL to RBL at the trip point | within 10 % | 4.5 % (worst) | ff_hot (1.0 V) | model against extracted column |
+| model '1' level at the latch instant | within 10 mV | 2.7 mV (worst) | ff_hot (1.0 V) | model against extracted column |
+| model '0' time, RWL to RBL at the trip point | within 10 % | 6.7 % (worst) | fs_cold | model against extracted column |
 | wrong or unknown model reads | 0 | 0 | every corner | model |
 | main function at the top of the range | 0 bit errors | 0 | ff_hot (1.0 V) | extracted column, schematic drivers |
 | main function at 1.0 V and at 0.9 V | 0 bit errors | 0 | every corner | extracted column, schematic drivers |
-| read energy at ff, 70 C and at fs, 70 C, 0.8 V | at most 0.5 pJ | 0.285 pJ, 0.347 pJ | ff_hot, fs_cold at 70 C | extracted column, schematic drivers |
+| read energy at ff, 70 C and at fs, 70 C, 0.8 V | at most 0.5 pJ | 0.278 pJ, 0.325 pJ | ff_hot, fs_cold at 70 C | extracted column, schematic drivers |
 | '1' margin at fs, 70 C, 0.8 V | at least 100 mV | 247 mV | fs_cold at 70 C | extracted column, schematic drivers |
-| time left on the weakest '0', mean less four sigma of 100 samples | at least 0 ns | 14.7 ns, 19.1 ns | ss_cold, fs_cold | schematic |
+| time left on the weakest '0', mean less four sigma of 100 samples | at least 0 ns | 13.0 ns, 17.6 ns | ss_cold, fs_cold | schematic |
 | one schematic cell read against 63 leaking cells | 0 bit errors | 0 | tt | schematic |
 | stretch: correct read at 0.7 V | 0 bit errors | 0 | tt | extracted column, schematic drivers |
-| stretch: access time at 1.0 V | at most 20 ns | 10.0 ns | tt | extracted column, schematic drivers |
+| stretch: access time at 1.0 V | at most 20 ns | 9.96 ns | tt | extracted column, schematic drivers |
 
 The read-write testbench's design quantities at every corner ('1' margin, access time, read energy, trip point, '0' time and RWL delay) are tabled in the datasheet. The '1' margins of the same run are 357, 389, 314, 281 and 450 mV at `tt`, `ss_cold`, `ff_hot` at 0.8 V, `fs_cold` and `sf_cold`, and 247 mV at fs, 70 C. They rose by about 70 mV when the read buffer's pull-down became lvt for 0.6 V, which lowers its trip point.
 
@@ -78,11 +78,12 @@ Project rows of signoff/rocky.toml and signoff/periphery.toml at 0.6 V and 0.7 V
 | reads and writes of rows 0 and 63, four patterns, 0.6 V | 0 bit errors | 0 | every corner, and fs at 70 C |
 | the same at 0.7 V | 0 bit errors | 0 | ss_cold, fs_cold (and tt, the stretch row) |
 | '1' bitline above the trip point at the latch instant, 0.6 V | at least 100 mV | 151 mV (least of the corners), 119 mV | fs_cold, fs at 70 C |
-| read energy at 0.6 V | at most 0.5 pJ | 0.126 pJ, 0.601 pJ (unmet), 0.581 pJ (unmet) | tt, ff_hot at 0.6 V, fs at 70 C |
+| read energy at 0.6 V | at most 0.5 pJ | 0.127 pJ, 0.390 pJ, 0.432 pJ | tt, ff_hot at 0.6 V, fs at 70 C |
+| time left on the weakest '0' at 0.6 V, mean less four sigma of 100 samples (`cell_margin_mc`, schematic) | at least 0 ns | 59.5 ns, 128.4 ns, 175.3 ns | ss_cold, fs_cold, sf_cold |
 | wrong latched values of the periphery at 0.6 V | 0 | 0 | every corner |
 | latch opening at 0.6 V, STROBE to DOUT | at most 40 ns | 24.3 ns (worst) | sf_cold |
 
-At 0.6 V and 70 C most of the read energy is the wordline drivers' leakage over the 300 ns read cycle (0.458 pJ of the 0.601 pJ at ff, 70 C, from VDDWL). The '0' slack with mismatch at 0.6 V is not built yet.
+At 0.6 V and 70 C much of the read energy is leakage over the 300 ns read cycle. At ff, 70 C the wordline drivers draw 0.247 pJ of the 0.390 pJ from VDDWL, and at fs, 70 C the column draws 0.249 pJ of the 0.432 pJ from VDD (doc/design_notes.rst, Read energy at 0.6 V). The '0' time from the row select at `ss_cold`, 0.6 V is 195.2 ns at mean plus four sigma of the same 100 samples, 19.8 ns inside the strobe delay.
 
 ### Low-voltage write path
 
@@ -90,8 +91,8 @@ Project rows of signoff/rocky.toml at 0.6 V, from the same clean-clone run. Ever
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
-| write slack, flip to the end of the 150 ns pulse, mean less four sigma | at least 0 ns | 95.2 ns, 62.1 ns | fs_cold, ss_cold |
-| write slack, nominal | at least 0 ns | 101.8 ns (least) | every corner, and fs and sf at 70 C |
+| write slack, flip to the end of the 150 ns pulse, mean less four sigma | at least 0 ns | 95.0 ns, 62.1 ns | fs_cold, ss_cold |
+| write slack, nominal | at least 0 ns | 101.7 ns (least) | every corner, and fs and sf at 70 C |
 | kick of the low write bitline below VSS on the shallower write, up to the end of the write, nominal | at least 100 mV | 130.2 mV (least) | every corner |
 | deepest level of the low write bitline below VSS up to the next write, nominal | at most 200 mV | 186.8 mV (most) | every corner |
 | the kick's floor and ceiling with the MIM capacitor's low section against fs at 0 C and 70 C and its high section against sf at 0 C (signoff/kick.toml) | at least 100 mV, at most 200 mV | 107.1 mV, 186.8 mV | fs at 70 C, sf at 0 C |
@@ -138,7 +139,7 @@ The benches take these times from benches/timing.inc. The strobe delay, the writ
 
 The strobe pulse is the width at the latch's STROBE pin, which the bench buffer passes at least 39.0 ns, 9.9 ns and 5.0 ns wide at 0.6 V, 0.7 V and 0.8 V at `fs_cold`.
 
-The strobe delay at 0.8 V and 1.0 V is set by the slow-NMOS corners, where a four-sigma weak cell still leaves more than 14 ns before the latch closes at 0.8 V. At 0.6 V and 0.7 V it is the mean plus four sigma of the '0' time from the row select to RBX at `ss_cold` (212.6 ns and 43.4 ns in 100 mismatch samples of a scratch deck of one cell), and the precharge time is the least that brings RBL within 5 mV of VDD at `sf_cold` (37.4 ns and 15.2 ns). The latch needs up to 24.3 ns to follow RBX at `sf_cold`, 0.6 V, so the strobe pulse is 40 ns there. The write pulse covers the slowest cell flip at `fs_cold`, and the write pulse with the gap covers the recovery of the node written high at `sf_cold`. At 0.6 V the assist delay covers the settling of the low write bitline at `fs_cold` (at most 28.5 ns in 100 mismatch samples), and a four-sigma weak cell flips more than 74 ns before the end of the pulse at `fs_cold` and `ss_cold`. `column_rw` runs every corner at exactly these minimums.
+The strobe delay at 0.8 V and 1.0 V is set by the slow-NMOS corners, where a four-sigma weak cell still leaves more than 12 ns before the latch closes at 0.8 V. At 0.6 V and 0.7 V it covers the mean plus four sigma of the '0' time from the row select to RBX at `ss_cold` over 100 mismatch samples of `cell_margin_mc`, 195.2 ns in the sign-off run and 42.1 ns at 0.7 V outside it (`signoff sim signoff/rocky.toml cell_margin_mc --corner ss_cold --at vdd=0.7 --samples 100`), with 19.8 ns and 1.9 ns to spare, and the precharge time is the least that brings RBL within 5 mV of VDD at `sf_cold` (37.4 ns and 15.2 ns). The latch needs up to 24.3 ns to follow RBX at `sf_cold`, 0.6 V, so the strobe pulse is 40 ns there. The write pulse covers the slowest cell flip at `fs_cold`, and the write pulse with the gap covers the recovery of the node written high at `sf_cold`. At 0.6 V the assist delay covers the settling of the low write bitline at `fs_cold` (at most 28.5 ns in 100 mismatch samples), and a four-sigma weak cell flips more than 74 ns before the end of the pulse at `fs_cold` and `ss_cold`. `column_rw` runs every corner at exactly these minimums.
 
 ## Layout
 
@@ -187,7 +188,7 @@ The project needs ngspice 45, xschem with the SKY130 PDK's xschemrc under `$PDK_
 | `make sim` | netlists the leaf cells, draws the column and runs the read-write testbench of the whole column at the typical corner |
 | `make layout` | draws the bitcell, tile, periphery and column into build/layout/ |
 | `make test` | netlists and draws everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
-| `make crossings` | outside CI, runs the column and the hold SNM at the crossings of the supply, temperature and process ranges that the sign-off corners leave out (results in doc/design_notes.rst) |
+| `make crossings` | outside CI, runs the column and the hold SNM from 0.6 V to 1.0 V at the crossings of the temperature and process ranges that the sign-off corners leave out (results in doc/design_notes.rst) |
 | `make pictures` | redraws the layout pictures in doc/ |
 | `make plots` | outside CI, runs the datasheet's testbenches into build/datasheet/ and redraws the datasheet's plots in doc/ with gnuplot |
 | `make records` | outside CI, runs the long records through the model and writes them to doc/records/ |
@@ -196,34 +197,31 @@ The project needs ngspice 45, xschem with the SKY130 PDK's xschemrc under `$PDK_
 
 Leaf cells are xschem schematics in cells/ and are netlisted by make into build/spice/. The levels above them (tile8, periphery, column and row_drivers) are written in SPICE, and the column's netlist is the schematic that its layout is compared with. Testbenches are plain ngspice decks in benches/. benches/lib/column_state.spice is generated by scripts/column_state.tcl. The real-number model is model/rocky_column.sv. Its testbench in the sign-off, `model_access`, is a command (scripts/model_access.tcl) that runs the decks in benches/model_access/ through ngspice at the run's corner, writes the model's parameter file, reads the extracted column, and replays the same edges on the model in Icarus.
 
-CPU time of one run of each testbench alone, at the slowest of the corners that were timed, measured with `/usr/bin/time ngspice -b run.sp` (the ngspice on PATH, which CI runs) with the sign-off's start-up file (`SPICE_USERINIT_DIR=build/signoff/NAME/spice`) on the decks that the clean-clone sign-off run of commit e175fe3 wrote, and for `model_access` with `/usr/bin/time signoff sim signoff/rocky.toml model_access --corner C` (ngspice, Tcl and Icarus). The CPU time is user plus system time. `column_rw` was timed at `tt`, 0.7 V, whose transient is twice as long as any other, and at `ss_cold`, 0.8 V (95.1 s).
+CPU time of one run of each testbench alone, at the slowest of the corners that were timed, measured with `/usr/bin/time ngspice -b run.sp` (the ngspice on PATH, which CI runs) with the sign-off's start-up file (`SPICE_USERINIT_DIR=build/signoff/NAME/spice`) on the decks that a clean-clone sign-off run wrote, one deck at a time on an otherwise idle machine, and for `model_access` with `/usr/bin/time signoff sim signoff/rocky.toml model_access --corner C` (ngspice, Tcl and Icarus). The CPU time is user plus system time. The same deck takes 1.4 to 2 times as long under CI's load (doc/design_notes.rst, CPU time of column_rw under load).
 
-| Testbench | Configuration | Slowest corner timed | Corners timed | CPU time | Runs in a whole sign-off |
-|---|---|---|---|---|---|
-| column_rw | rocky | tt, 0.7 V | 2 | 129.9 s (159.2 s before the output step below 0.8 V grew) | 18 |
-| column_rw at 0.6 V and 0.7 V, after the latch's re-sizing (commit a08aaa7) | rocky | fs_cold, 0.7 V | 2 | 158.6 s (fs_cold, 0.6 V: 142.4 s) | 8 more |
-| periphery_read at 0.6 V (commit a08aaa7) | periphery | sf_cold, 0.6 V | 2 | 2.05 s | 5 more |
-| column_standby | rocky | ff_hot, 1.0 V | its one corner | 34.9 s | 1 |
-| cell_margin_mc | rocky | tt, 0.8 V | 4 | 4.0 s | 301, and 1 for the planted circuit fault |
-| snm_hold | rocky | ss_cold | 3 | 0.33 s | 300 |
-| cell_write_mc | rocky | ff_hot, 0.6 V | 6 | 3.33 s | 207, and 1 for the planted circuit fault |
-| cell_disturb | rocky | sf, 70 C, 0.6 V | 2 | 0.42 s | 200 |
-| model_access (command, ngspice and Icarus) | rocky | sf_cold | 5 | 66.0 s | 5, and 1 for the planted circuit fault |
-| tile8_leakage | tile8 | ff_hot | 3 | 0.89 s | 3 |
-| periphery_read | periphery | sf_cold | 5 | 0.94 s | 5 |
-| column_leakage | column | tt | 3 | 39.2 s | 3 |
-| cell_write_mc | kick | fs, 0 C, MIM low | 3 | 2.87 s | 3 |
+| Testbench | Configuration | Slowest corner timed | Others timed | CPU time | Runs in a whole sign-off | Decks of commit |
+|---|---|---|---|---|---|---|
+| column_rw | rocky | fs_cold, 0.7 V | tt at 0.7 V and 0.6 V, fs_cold at 0.6 V, ss_cold at 0.8 V (103.4 s) | 123.6 s | 26 | bde6319 |
+| column_standby | rocky | ff_hot, 1.0 V | its one corner | 38.5 s | 1 | bde6319 |
+| cell_margin_mc | rocky | ss_cold, 0.8 V | tt at 0.8 V, sf_cold at 0.6 V (3.62 s) | 4.11 s | 601, and 1 for the planted circuit fault | bde6319 |
+| snm_hold | rocky | ss_cold | 2 | 0.33 s | 300 | e175fe3 |
+| cell_write_mc | rocky | ff_hot, 0.6 V | none | 2.31 s | 207, and 1 for the planted circuit fault | bde6319 |
+| cell_disturb | rocky | sf, 70 C, 0.6 V | 1 | 0.42 s | 200 | e175fe3 |
+| model_access (command, ngspice and Icarus) | rocky | sf_cold | none | 72.5 s | 5, and 1 for the planted circuit fault | bde6319 |
+| tile8_leakage | tile8 | ff_hot | 2 | 0.89 s | 3 | e175fe3 |
+| periphery_read | periphery | sf_cold, 0.6 V | sf_cold at 0.8 V (0.94 s, commit e175fe3) | 1.88 s | 10 | bde6319 |
+| column_leakage | column | tt | none | 31.3 s | 3 | bde6319 |
+| cell_write_mc | kick | fs, 0 C, MIM low | 2 | 2.87 s | 3 | e175fe3 |
 
 A whole `.ci/run` on a clean clone of commit e175fe3 with an empty home folder took 10 min 24 s of wall time and 70.5 min of CPU time (68.8 min user, 1.7 min system) on 8 cores (`/usr/bin/time bash .ci/run`), against 29 min 50 s and 214.8 min on the same kind of machine before the testbenches were cut down (doc/design_notes.rst, Verification budget). Limited to 2 cores (`taskset -c 0,1 bash .ci/run`, commit 78627b4, which differs only in documents and a schematic comment), the same run took 40 min 54 s of wall time and 79.3 min of CPU time, with smaller runs of other work on two of the other cores. Every configuration ended in SIGNOFF PASS in both runs. With the rows of the low-voltage read path and the latch re-sized for 0.6 V, a clean-clone run of commit a08aaa7 took 18 min 50 s of wall time and 124.4 min of CPU time (122.3 min user, 2.1 min system) on 8 cores, ending in SIGNOFF PASS on column, kick, periphery and tile8 and SIGNOFF OPEN on rocky, whose only failing rows are the two read-energy rows at 0.6 V listed in signoff/pending. A run limited to 2 cores was not made at that commit. In that run `column_rw` at `tt`, 0.8 V took 175.0 s of CPU alone (with two other runs on other cores) against 89.1 s before the latch's re-sizing, and its first pattern ran as many iterations (6,568 against 6,654) in 49.5 s against 41.0 s; the cause was not looked into.
 
 ## Open items
 
-Everything that is not met or not built yet is listed in signoff/pending with its reason, and `make test` prints it. Every row of the specification is met, and every project row but the two read-energy rows at 0.6 V and 70 C (0.589 pJ at ff, 70 C and 0.584 pJ at fs, 70 C against 0.5 pJ, from the wordline drivers' leakage over the 300 ns read cycle, with no cut tried yet). The other pending rows are the parts of the low-voltage mode and the array that are not built yet: the '0' slack with mismatch at 0.6 V, the runs of `make crossings` at 0.6 V and 0.7 V, the model and records below 0.8 V, and the 64 by 32 array.
+Everything that is not met or not built yet is listed in signoff/pending with its reason, and `make test` prints it. Every row of the specification and every project row is met. The pending rows are the parts that are not built yet: the model and records below 0.8 V, and the 64 by 32 array.
 
 These are known and recorded, and bind no row:
-- The read energy at fs, 70 C is 0.507 pJ at 0.9 V and 0.575 pJ at 1.0 V, where no row binds it (doc/design_notes.rst, Crossings).
-- The records in doc/records/ were made before the latch and read buffer were re-sized for 0.6 V, and were not run again.
+- The read energy at fs, 70 C is 0.480 pJ at 1.0 V, close to the 0.5 pJ that the specification binds at `tt`, 0.8 V, and no row binds it there (`make crossings`, doc/design_notes.rst, Crossings).
+- The records in doc/records/ were made before the latch, the read buffer and the wordline drivers were re-sized for 0.6 V, and were not run again.
 - A clean-clone CI run limited to 2 cores has not been made since the rows at 0.6 V landed. From its 124.4 CPU minutes the run needs at least 62 minutes on 2 cores, and its wall time there was not measured.
-- `column_rw` at 0.8 V takes about a fifth more CPU per iteration since the latch's re-sizing, with no cause found yet.
 - The wordline drivers fall in about 22 ns at `ss_cold`, 0.6 V, against an aim of 3 ns (doc/design_notes.rst, Low-voltage write path), so WE is held 20 ns past the write select at 0.6 V.
 - The kick's deepest level at `sf_cold` is 197.0 mV at 0.7 V and 190.5 mV at 0.75 V with nominal devices (`signoff sim signoff/rocky.toml cell_write_mc --corner sf_cold --at vdd=0.7 --samples 0`), close to the 200 mV at which `cell_disturb` holds unselected cells, which mismatch may pass. The disturb row binds 0.6 V only.
