@@ -1311,3 +1311,21 @@ Read energy at 0.6 V
    ``sf_cold`` reads its '0' fastest, because the node written high is at 0.58 V when the row
    is selected, against 0.42 V with the bench-buffer write.
 
+
+Hold SNM at 0.5 V
+   The core stops above 0.5 V. ``signoff sim signoff/rocky.toml
+   snm_hold --corner fs_cold --at vdd=0.5 --samples 100`` (schematic
+   cell, run once outside CI, with its 70 C variant) gave:
+
+   ========= ========= ======= ======= ==================== ==============
+   Corner    Nominal   Mean    Sigma   Mean less 4 sigma    Least sample
+   ========= ========= ======= ======= ==================== ==============
+   fs, 0 C   83.2 mV   75.1 mV 11.1 mV 30.7 mV              51.5 mV
+   fs, 70 C  60.0 mV   51.7 mV 11.3 mV 6.5 mV               27.6 mV
+   ========= ========= ======= ======= ==================== ==============
+
+   Against the 60 mV at mean less four sigma that holds at 0.6 V
+   (84.5 mV and 62.3 mV there), both fail, and at 70 C even the mean
+   fails. The fast PMOS against the slow access and pull-down NMOS
+   leaves too little gain in the inverters at 0.5 V, so a lower floor
+   needs a new core with its own layout.
