@@ -1326,6 +1326,7 @@ Hold SNM at 0.5 V
 
    Against the 60 mV at mean less four sigma that holds at 0.6 V
    (84.5 mV and 62.3 mV there), both fail, and at 70 C even the mean
-   fails. The fast PMOS against the slow access and pull-down NMOS
-   leaves too little gain in the inverters at 0.5 V, so a lower floor
-   needs a new core with its own layout.
+   fails. At fs the fast PMOS and slow NMOS skew both inverters'
+   switching points, and below threshold their gain is low, so the
+   smaller eye of the butterfly closes first. A lower floor needs a new
+   core with its own layout.
