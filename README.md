@@ -213,7 +213,7 @@ CPU time of one run of each testbench alone, at the slowest of the corners that 
 | column_leakage | column | tt | none | 31.3 s | 3 | bde6319 |
 | cell_write_mc | kick | fs, 0 C, MIM low | 2 | 2.87 s | 3 | e175fe3 |
 
-A whole `.ci/run` on a clean clone of commit e175fe3 with an empty home folder took 10 min 24 s of wall time and 70.5 min of CPU time (68.8 min user, 1.7 min system) on 8 cores (`/usr/bin/time bash .ci/run`), against 29 min 50 s and 214.8 min on the same kind of machine before the testbenches were cut down (doc/design_notes.rst, Verification budget). Limited to 2 cores (`taskset -c 0,1 bash .ci/run`, commit 78627b4, which differs only in documents and a schematic comment), the same run took 40 min 54 s of wall time and 79.3 min of CPU time, with smaller runs of other work on two of the other cores. Every configuration ended in SIGNOFF PASS in both runs. With the rows of the low-voltage read path and the latch re-sized for 0.6 V, a clean-clone run of commit a08aaa7 took 18 min 50 s of wall time and 124.4 min of CPU time (122.3 min user, 2.1 min system) on 8 cores, ending in SIGNOFF PASS on column, kick, periphery and tile8 and SIGNOFF OPEN on rocky, whose only failing rows are the two read-energy rows at 0.6 V listed in signoff/pending. A run limited to 2 cores was not made at that commit. In that run `column_rw` at `tt`, 0.8 V took 175.0 s of CPU alone (with two other runs on other cores) against 89.1 s before the latch's re-sizing, and its first pattern ran as many iterations (6,568 against 6,654) in 49.5 s against 41.0 s; the cause was not looked into.
+A whole `.ci/run` on a clean clone of commit bde6319 with an empty home folder took 16 min 0 s of wall time and 111.9 min of CPU time (109.6 min user, 2.3 min system) on 8 cores (`/usr/bin/time -v bash .ci/run`), and limited to 2 cores (`taskset -c 0,1`) 50 min 13 s of wall time and 97.5 min of CPU time, with other work on some of the other cores. Every configuration ended in SIGNOFF PASS in both runs. The CPU time on 8 cores is higher because eight ngspice runs share the machine's cache. Earlier, a clean-clone run of commit e175fe3 took 10 min 24 s and 70.5 CPU min on 8 cores, against 29 min 50 s and 214.8 min before the testbenches were cut down (doc/design_notes.rst, Verification budget). The rows added since then are the read path at 0.6 V and 0.7 V and the '0' slack with mismatch at 0.6 V (300 more runs of `cell_margin_mc`).
 
 ## Open items
 
@@ -222,6 +222,5 @@ Everything that is not met or not built yet is listed in signoff/pending with it
 These are known and recorded, and bind no row:
 - The read energy at fs, 70 C is 0.480 pJ at 1.0 V, close to the 0.5 pJ that the specification binds at `tt`, 0.8 V, and no row binds it there (`make crossings`, doc/design_notes.rst, Crossings).
 - The records in doc/records/ were made before the latch, the read buffer and the wordline drivers were re-sized for 0.6 V, and were not run again.
-- A clean-clone CI run limited to 2 cores has not been made since the rows at 0.6 V landed. From its 124.4 CPU minutes the run needs at least 62 minutes on 2 cores, and its wall time there was not measured.
 - The wordline drivers fall in about 22 ns at `ss_cold`, 0.6 V, against an aim of 3 ns (doc/design_notes.rst, Low-voltage write path), so WE is held 20 ns past the write select at 0.6 V.
 - The kick's deepest level at `sf_cold` is 197.0 mV at 0.7 V and 190.5 mV at 0.75 V with nominal devices (`signoff sim signoff/rocky.toml cell_write_mc --corner sf_cold --at vdd=0.7 --samples 0`), close to the 200 mV at which `cell_disturb` holds unselected cells, which mismatch may pass. The disturb row binds 0.6 V only.
