@@ -12,11 +12,11 @@ RBL boosting for ultra-low-voltage operation*, Section III.A). A PMOS
 precharge, a tri-state write driver, read and write wordline drivers, a
 skewed-inverter read buffer and a strobed static latch complete the
 column. It reads any data pattern at 0.8 V and works from 0.8 V to
-1.0 V between 0 C and 70 C. Below 0.8 V a low-voltage mode writes the
-column down to 0.6 V at every corner, with a negative-bitline write
-assist under the input WA. Its read path is not characterised yet, so
-this datasheet gives figures from 0.7 V up and the write path at 0.6 V.
-All margins are untrimmed.
+1.0 V between 0 C and 70 C. Below 0.8 V a low-voltage mode, with its
+own strobe delay, strobe pulse and precharge time and a negative-bitline
+write assist under the input WA, reads and writes the column at 0.6 V at
+every corner and at 0.7 V at the corners run there (README, Low-voltage
+read path and Low-voltage write path). All margins are untrimmed.
 
 Block diagram
 -------------
@@ -133,7 +133,8 @@ unselected cells on the kicked bitline are held by the static disturb
 rows, which take their hold margin with the bitline 200 mV below VSS.
 
 In standby every wordline and WE are low and PCHB stays low, so RBL is
-held at VDD and no node of the read path floats.
+held at VDD and no node of the read path floats. The standby figures
+hold with D low.
 
 Timing
 ~~~~~~
@@ -230,8 +231,11 @@ for the low-voltage mode. The figures of the sign-off run after the
 change are in the README (``signoff run signoff/rocky.toml`` on a clean
 clone of commit bde6319). They differ most in the read energy at 70 C
 (0.325 pJ in place of 0.440 pJ at fs, 70 C, 0.8 V), the '1' margin,
-which rose by about 70 mV with the read buffer's lower trip point, and
-the RWL delay.
+which rose by about 70 mV with the read buffer's lower trip point, the
+RWL delay, and the wordline drivers' standby current, which the split
+table overstates many times over (18.5 nA in place of 843 nA at ff,
+1.0 V, 70 C in ``signoff sim sweeps/datasheet.toml standby_split
+--corner ff_hot`` of commit 55ad0a4).
 
 The corners are the PDK's process sections with the supply and
 temperature below. Section ``fs`` is slow NMOS with fast PMOS, and
@@ -418,12 +422,16 @@ the '1' margin 227 mV.
 Standby current
 ~~~~~~~~~~~~~~~
 
-The column's standby current, periphery included, is 4.00 nA a bit at
-``ff_hot``, 1.0 V, against the specification's 20 nA (``column_standby``,
-extracted, worst of three data patterns), and 4.02 nA a bit for the
-column alone (``signoff run signoff/column.toml``, ``column_leakage``,
-extracted). The tile of 8 cells alone draws 2.12 nA a bit at ``ff_hot``
-(``signoff run signoff/tile8.toml``).
+The column's standby current, periphery included, is 4.66 nA a bit at
+``ff_hot``, 1.0 V with D low, against the specification's 20 nA
+(``column_standby``, extracted, worst of three data patterns), and
+4.64 nA a bit for the column alone with D low (``signoff run
+signoff/column.toml``, ``column_leakage``, extracted), both from the
+clean-clone sign-off run of commit bde6319. With D high the write
+driver's data inverter adds the leakage of its PMOS (pfet_01v8_lvt,
+1.5 um by 0.35 um), which is then off with the whole supply across it.
+The tile of 8 cells alone draws 2.12 nA a bit at ``ff_hot`` (``signoff
+run signoff/tile8.toml``).
 
 The split below comes from ``make plots`` (``signoff sim
 sweeps/datasheet.toml standby_split --corner C --at temp=T``). The
@@ -431,7 +439,7 @@ column is extracted, the periphery a schematic copy in the same state
 on its own supply, and the cells the difference. The wordline drivers
 are the whole VDDWL current of the 64 read and 64 write drivers with
 every row select low, which the macro shares among its columns. Currents
-are per column of 64 bits, in the worst data pattern.
+are per column of 64 bits, in the worst data pattern, with D low.
 
 .. list-table::
    :header-rows: 1
@@ -579,17 +587,17 @@ Model
 
 model/rocky_column.sv is a real-number SystemVerilog model of the column
 for the chip's simulations, with the ports above and RBL as a real
-output. It covers 0.8 V to 1.0 V with WA low. The low-voltage mode is
-not characterised yet, so a write with WA not low stores an unknown
-bit. It stores the 64 bits and integrates RBL in steps of 10 ps. The
-precharge charges RBL with its own current while PCHB is low, and RBL
-steps up by ``v_lift`` at the precharge release. A selected row draws
-its read current ``t_select`` after its RWL rises, a selected '1' takes
-the charge ``q_select1`` at its RWL rise, and every unselected row leaks
-by its bit, each current a table against the RBL voltage divided by the
-RBL capacitance at that voltage. RBX switches after the buffer delay
-when RBL crosses the trip point, and DOUT follows RBX through the latch
-while STROBE is high.
+output. It covers 0.8 V to 1.0 V with WA low. It is not characterised
+for the low-voltage mode yet, so a write with WA not low stores an
+unknown bit. It stores the 64 bits and integrates RBL in steps of 10 ps.
+The precharge charges RBL with its own current while PCHB is low, and
+RBL steps up by ``v_lift`` at the precharge release. A selected row
+draws its read current ``t_select`` after its RWL rises, a selected '1'
+takes the charge ``q_select1`` at its RWL rise, and every unselected row
+leaks by its bit, each current a table against the RBL voltage divided
+by the RBL capacitance at that voltage. RBX switches after the buffer
+delay when RBL crosses the trip point, and DOUT follows RBX through the
+latch while STROBE is high.
 
 The model gives an unknown DOUT, never a guess, when RBL lies between
 the buffer's 10 % and 90 % input levels at the latch instant, when RBX
@@ -705,8 +713,8 @@ Block        Width       Height       Area
 ============ =========== ============ ===========
 bitcell9t    5.465 um    2.89 um      15.79 um2
 tile8        5.465 um    23.12 um     126.35 um2
-periphery    5.465 um    22.79 um     124.55 um2
-column       5.465 um    207.75 um    1135.4 um2
+periphery    5.465 um    46.665 um    255.02 um2
+column       5.465 um    231.625 um   1265.8 um2
 ============ =========== ============ ===========
 
 .. figure:: layout_bitcell9t.png
@@ -716,8 +724,12 @@ column       5.465 um    207.75 um    1135.4 um2
 Conditions of use
 -----------------
 
-- Supply 0.8 V to 1.0 V and temperature 0 C to 70 C. At 0.7 V only
-  ``tt`` reads correctly, and the latch fails at the slow-NMOS corners.
+- Supply 0.8 V to 1.0 V and temperature 0 C to 70 C, with WA low.
+- In the low-voltage mode, with WA asserted in every write and the
+  timing table's entries for the supply, the column reads and writes
+  at 0.6 V at every corner and at fs, 70 C, and at 0.7 V at ``tt``,
+  ``ss_cold`` and ``fs_cold`` (README, Low-voltage read path).
+  ``ff_hot`` and ``sf_cold`` are not run at 0.7 V in the sign-off.
 - The strobe delay, precharge time, write pulse and write-to-read gap
   of the timing table are minimums for the supply, at every corner.
 - VDD and VDDWL are at the same voltage.

@@ -8,8 +8,8 @@ A second reading of the plan added the cases S1 to S3, a reading of the
 schematic first cut added V1 to V6, and a reading of the plan of the
 drawn column added L1 to L6. A reading of the drawn column and the
 model added X5, a reading of the plan of the low-voltage mode added
-M1, M2 and M6, and a reading of the low-voltage write path added W1 to
-W6. Each finding, its severity, the fix and the test or run
+M1, M2 and M6, a reading of the low-voltage write path added W1 to W6,
+and a reading of the documents added D1. Each finding, its severity, the fix and the test or run
 that covers it are listed below.
 
 .. list-table::
@@ -464,3 +464,10 @@ that covers it are listed below.
        for the read path at 0.6 V.
      - design notes, Latch opening grown by the output load; row
        ``periphery_read`` at every corner of signoff/periphery.toml
+   * - D1
+     - Standby figures were given as the worst pattern, but the
+       testbenches hold D low, which standby leaves free.
+     - minor
+     - The figures are given with D low, and D high adds the data
+       inverter's PMOS leakage.
+     - none with D high

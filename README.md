@@ -36,7 +36,7 @@ Every figure below comes from one whole sign-off run of each configuration, as `
 | 4: mismatch margin, mean less four sigma of 100 samples, 0.8 V | at least 40 mV | 365 mV | ss_cold | schematic |
 | 4: the same | at least 40 mV | 294 mV | ff_hot at 0.8 V | schematic |
 | 5: hold SNM, mean less four sigma of 100 samples | at least 60 mV | 284 mV | ss_cold | schematic |
-| 6: standby leakage a bit | at most 20 nA | 4.66 nA | ff_hot (1.0 V) | extracted column, schematic drivers |
+| 6: standby leakage a bit, D low | at most 20 nA | 4.66 nA | ff_hot (1.0 V) | extracted column, schematic drivers |
 | 6: the same, column alone (signoff/column.toml) | at most 20 nA | 4.64 nA | ff_hot (1.0 V) | extracted column |
 | 7: read energy | at most 0.5 pJ | 0.244 pJ | tt | extracted column, schematic drivers |
 | model access time against the transistors | at most 10 % | 1.4 % | tt | model against extracted column |
@@ -53,6 +53,8 @@ Every figure below comes from one whole sign-off run of each configuration, as `
 | stretch: correct read at 0.7 V | 0 bit errors | 0 | tt | extracted column, schematic drivers |
 | stretch: access time at 1.0 V | at most 20 ns | 9.96 ns | tt | extracted column, schematic drivers |
 
+The standby testbenches (`column_standby` and `column_leakage`) hold D low. With D high the write driver's data inverter adds the leakage of its PMOS (pfet_01v8_lvt, 1.5 um by 0.35 um), which is then off with the whole supply across it.
+
 The read-write testbench's design quantities at every corner ('1' margin, access time, read energy, trip point, '0' time and RWL delay) are tabled in the datasheet. The '1' margins of the same run are 357, 389, 314, 281 and 450 mV at `tt`, `ss_cold`, `ff_hot` at 0.8 V, `fs_cold` and `sf_cold`, and 247 mV at fs, 70 C. They rose by about 70 mV when the read buffer's pull-down became lvt for 0.6 V, which lowers its trip point.
 
 The drawn blocks are signed off on their own, on their extracted netlists alone. Each configuration has zero DRC errors in the PDK's KLayout deck and in Magic's full rules, and an LVS match in Netgen.
@@ -65,7 +67,7 @@ The drawn blocks are signed off on their own, on their extracted netlists alone.
 | signoff/periphery.toml | latch opening, STROBE to DOUT | at most 5 ns | 1.68 ns | 2.70 ns | 0.71 ns | 1.78 ns | 2.65 ns |
 | signoff/periphery.toml | wrong latched values at 0.6 V | 0 | 0 | 0 | 0 | 0 | 0 |
 | signoff/periphery.toml | latch opening at 0.6 V, within the 40 ns strobe pulse | at most 40 ns | 6.80 ns | 20.1 ns | 3.57 ns (ff, 70 C) | 12.6 ns | 24.3 ns |
-| signoff/column.toml | standby leakage a bit | at most 20 nA | 0.049 nA | 0.0044 nA | 4.64 nA | | |
+| signoff/column.toml | standby leakage a bit, D low | at most 20 nA | 0.049 nA | 0.0044 nA | 4.64 nA | | |
 
 The planted faults are caught: the N3 source tied to VSS in the bitcell's schematic gives 2 wrong reads in the project row `cell_read_tt`, N2 placed as a regular-threshold device in the bitcell's schematic puts the model's '0' time 45.2 % off the extracted column's in the project row `model_zero_time_tt`, the footer's gate placed on WA in place of WAB in the write assist's schematic takes the kick out of the project row `assist_kick_floor_tt`, and the N3 slip drawn in the bitcell's layout fails LVS in signoff/tile8.toml.
 
@@ -122,7 +124,7 @@ The hold SNM and the disturb margin at fs, 70 C are the tightest figures of the 
 
 A read starts with PCHB low, which holds RBL at VDD. PCHB rises, and the row select RIN rises trelease later, at t0. A cell holding 0 turns on N1 and N2 and discharges RBL. A cell holding 1 keeps N2 off while N3 lifts X toward RWL, so RBL stays high apart from leakage. STROBE rises at t0 + tSTB and falls tstrobe later, after which DOUT holds the stored value. The row select falls after the latch instant, and PCHB falls again for the precharge phase.
 
-A write raises WE with D valid, pulses the row's write select for the write pulse, and drops WE the hold time after the write select falls, once WWL is down. The next read's row select may rise the write-to-read gap after the write select falls. Outside writes WBL and WBLB float. In standby every wordline and WE are low and PCHB stays low, so RBL is held at VDD.
+A write raises WE with D valid, pulses the row's write select for the write pulse, and drops WE the hold time after the write select falls, once WWL is down. The next read's row select may rise the write-to-read gap after the write select falls. Outside writes WBL and WBLB float. In standby every wordline and WE are low and PCHB stays low, so RBL is held at VDD. The standby figures hold with D low.
 
 Below 0.8 V every write is assisted. WA rises the assist delay after WE, once the write driver has pulled the low write bitline to VSS, and falls with WE. In write_assist, WA first turns off the footer that connects the write driver's pull-down stacks (node VSSW) to VSS, and then drops the plate of a MIM capacitor, which kicks VSSW and with it the low write bitline below VSS, at 0.6 V at least 107 mV on the shallower write and at most 187 mV up to the next write over the corners and the MIM capacitor's sections. The kick strengthens the access device against the cell's pull-up. An assisted write leaves its low write bitline floating below VSS until the next write. From 0.8 V up WA is held low, the footer stays on and the column writes as a plain one.
 
