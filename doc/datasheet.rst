@@ -234,8 +234,8 @@ clone of commit bde6319). They differ most in the read energy at 70 C
 which rose by about 70 mV with the read buffer's lower trip point, the
 RWL delay, and the wordline drivers' standby current, which the split
 table overstates many times over (18.5 nA in place of 843 nA at ff,
-1.0 V, 70 C in ``signoff sim sweeps/datasheet.toml standby_split
---corner ff_hot`` of commit 55ad0a4).
+1.0 V, 70 C, schematic drivers, in ``signoff sim sweeps/datasheet.toml
+standby_split --corner ff_hot`` of commit 55ad0a4).
 
 The corners are the PDK's process sections with the supply and
 temperature below. Section ``fs`` is slow NMOS with fast PMOS, and
@@ -423,15 +423,15 @@ Standby current
 ~~~~~~~~~~~~~~~
 
 The column's standby current, periphery included, is 4.66 nA a bit at
-``ff_hot``, 1.0 V with D low, against the specification's 20 nA
+``ff_hot``, 1.0 V, against the specification's 20 nA
 (``column_standby``, extracted, worst of three data patterns), and
-4.64 nA a bit for the column alone with D low (``signoff run
-signoff/column.toml``, ``column_leakage``, extracted), both from the
-clean-clone sign-off run of commit bde6319. With D high the write
-driver's data inverter adds the leakage of its PMOS (pfet_01v8_lvt,
-1.5 um by 0.35 um), which is then off with the whole supply across it.
-The tile of 8 cells alone draws 2.12 nA a bit at ``ff_hot`` (``signoff
-run signoff/tile8.toml``).
+4.64 nA a bit for the column alone (``signoff run signoff/column.toml``,
+``column_leakage``, extracted), both with D low and from the clean-clone
+sign-off run of commit bde6319. With D high the write driver's data
+inverter adds the leakage of its PMOS (pfet_01v8_lvt, 1.5 um by
+0.35 um), which is then off with the whole supply across it. The tile
+of 8 cells alone draws 2.12 nA a bit at ``ff_hot`` (``signoff run
+signoff/tile8.toml``).
 
 The split below comes from ``make plots`` (``signoff sim
 sweeps/datasheet.toml standby_split --corner C --at temp=T``). The

@@ -3,14 +3,14 @@ Design review
 
 The plan of the column was reviewed before design work by reviewers who
 had only the specification and the plan. They worked concrete cases
-through it by hand and from the PDK's model files, without simulation.
-A second reading of the plan added the cases S1 to S3, a reading of the
+through it by hand and from the PDK's model files, without simulation. A
+second reading of the plan added the cases S1 to S3, a reading of the
 schematic first cut added V1 to V6, and a reading of the plan of the
-drawn column added L1 to L6. A reading of the drawn column and the
-model added X5, a reading of the plan of the low-voltage mode added
-M1, M2 and M6, a reading of the low-voltage write path added W1 to W6,
-and a reading of the documents added D1. Each finding, its severity, the fix and the test or run
-that covers it are listed below.
+drawn column added L1 to L6. A reading of the drawn column and the model
+added X5, a reading of the plan of the low-voltage mode added M1, M2 and
+M6, a reading of the low-voltage write path added W1 to W6, and a
+reading of the documents added D1. Each finding, its severity, the fix
+and the test or run that covers it are listed below.
 
 .. list-table::
    :header-rows: 1

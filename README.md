@@ -215,7 +215,7 @@ CPU time of one run of each testbench alone, at the slowest of the corners that 
 | column_leakage | column | tt | none | 31.3 s | 3 | bde6319 |
 | cell_write_mc | kick | fs, 0 C, MIM low | 2 | 2.87 s | 3 | e175fe3 |
 
-A whole `.ci/run` on a clean clone of commit bde6319 with an empty home folder took 16 min 0 s of wall time and 111.9 min of CPU time (109.6 min user, 2.3 min system) on 8 cores (`/usr/bin/time -v bash .ci/run`), and limited to 2 cores (`taskset -c 0,1`) 50 min 13 s of wall time and 97.5 min of CPU time, with other work on some of the other cores. Every configuration ended in SIGNOFF PASS in both runs. The CPU time on 8 cores is higher because eight ngspice runs share the machine's cache. Earlier, a clean-clone run of commit e175fe3 took 10 min 24 s and 70.5 CPU min on 8 cores, against 29 min 50 s and 214.8 min before the testbenches were cut down (doc/design_notes.rst, Verification budget). The rows added since then are the read path at 0.6 V and 0.7 V and the '0' slack with mismatch at 0.6 V (300 more runs of `cell_margin_mc`).
+A whole `.ci/run` on a clean clone of commit bde6319 with an empty home folder took 16 min 0 s of wall time and 111.9 min of CPU time (109.6 min user, 2.3 min system) on 8 cores (`/usr/bin/time -v bash .ci/run`), and limited to 2 cores (`taskset -c 0,1`) 50 min 13 s of wall time and 97.5 min of CPU time, with other work on some of the other cores. Every configuration ended in SIGNOFF PASS in both runs. The CPU time on 8 cores is higher because eight ngspice runs share the machine's cache. A later clean-clone run on 8 cores of commit f4b37ce, which changes documents only, took 20 min 45 s of wall time and 145.5 min of CPU time (143.7 min user, 1.8 min system), with the same verdicts and standby figures. It was not repeated on 2 cores. Earlier, a clean-clone run of commit e175fe3 took 10 min 24 s and 70.5 CPU min on 8 cores, against 29 min 50 s and 214.8 min before the testbenches were cut down (doc/design_notes.rst, Verification budget). The rows added since then are the read path at 0.6 V and 0.7 V and the '0' slack with mismatch at 0.6 V (300 more runs of `cell_margin_mc`).
 
 ## Open items
 
